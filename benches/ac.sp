@@ -1,0 +1,36 @@
+* ac.sp  small-signal gain, range and noise testbench
+* =============================================================================
+* ac.sp  Small-signal gain, range and noise testbench
+* =============================================================================
+.param trim3=1 trim2=0 trim1=0 trim0=0 range=0
+
+* source, 100 ohm differential
+* The source resistors are held at 290 K so that .noise gives the standard
+* noise figure at any corner temperature.
+vacp     src_p  0      dc 0 ac 0.5
+vacn     src_n  0      dc 0 ac 0.5 180
+rsrcp    src_p  tee_p  50 temp=16.85
+rsrcn    src_n  tee_n  50 temp=16.85
+xteep    tee_p  rfin_p bias_tee
+xteen    tee_n  rfin_n bias_tee
+
+* supply
+vsupply  supply 0      dc {vdd}
+xboard   supply vdd    vss board_supply
+
+* control pins through 1 kohm
+vrange   range_drive 0 dc {range*vdd}
+rrange   range_drive range_lo 1k
+vtrim3   trim3_drive 0 dc {trim3*vdd}
+rtrim3   trim3_drive trim3 1k
+vtrim2   trim2_drive 0 dc {trim2*vdd}
+rtrim2   trim2_drive trim2 1k
+vtrim1   trim1_drive 0 dc {trim1*vdd}
+rtrim1   trim1_drive trim1 1k
+vtrim0   trim0_drive 0 dc {trim0*vdd}
+rtrim0   trim0_drive trim0 1k
+
+* LNA and mixer load
+xlna     rfin_p rfin_n out_p out_n range_lo trim3 trim2 trim1 trim0 vdd vss lna_top
+xmixer   out_p  out_n  vss mixer_port
+.end

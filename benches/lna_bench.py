@@ -1,0 +1,333 @@
+# =============================================================================
+# lna_bench.py  Trimmed benches of the whole LNA
+# =============================================================================
+"""Each bench picks the trim code at 27 C and 1.2 V, holds it at the corner's
+supply and temperature, and prints its figures as 'name = value'. The search
+and the measurement share one ngspice session, so one mismatch sample."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+import skrf
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tickpulse import pulse, rf, trim                          # noqa: E402
+from tickpulse.ngspice import Session, SimulationError         # noqa: E402
+
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
+MID_CODE = 8
+CENTRE_HZ = 4e9
+PINS = ("trim3", "trim2", "trim1", "trim0")
+
+# Pulse train: IEEE 802.15.4a channel 2 carrier, about 500 MHz wide
+CARRIER_HZ = 3993.6e6
+SIGMA_S = 0.6e-9
+SOURCE_V = 0.01
+FIRST_PULSE_S = 2.0e-6
+PULSE_PERIOD_S = 1 / 499.2e6
+PULSE_COUNT = 24
+BITS = (1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1)
+# A pulse more than 6 dB under its range's least specified gain is lost.
+FLOOR_DB = {"high": 4.0, "low": -8.0}
+
+
+# =============================================================================
+# Run folder and deck
+# =============================================================================
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"lna_bench: missing {', '.join(missing)}; run it through signoff")
+    return {"dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+def compose(env, deck):
+    """Header, cells, top and fixture ahead of the bench deck's body."""
+    body = (ROOT / "benches" / deck).read_text().splitlines()
+    lines = [f"* {deck} run",
+             f".include {env['header']}",
+             f".include {env['netlist']}",
+             f".include {ROOT / 'cells' / 'lna_top.spice'}",
+             f".include {ROOT / 'benches' / 'fixture.spice'}"]
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    lines.append(".end")
+    path = env["dir"] / f"{pathlib.Path(deck).stem}_run.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class Bench:
+    def __init__(self, deck):
+        self.env = environment()
+        os.chdir(self.env["dir"])
+        self.session = Session(log_path=self.env["dir"] / "ngspice.log")
+        self.session.load(compose(self.env, deck))
+        self.sparam = deck == "sparam.sp"
+
+    def run(self, text):
+        self.session.command(text)
+
+    # -------------------------------------------------------------------------
+    # Conditions
+    # -------------------------------------------------------------------------
+
+    def conditions(self, temp, vdd, code, low_range=False):
+        """Temperature, supply and pins without re-parsing the circuit."""
+        self.run(f"option temp={temp}")
+        self.run(f"alter vsupply dc={vdd}")
+        for pin, bit in zip(PINS, trim.code_bits(code)):
+            self.run(f"alter v{pin} dc={bit * vdd}")
+        self.run(f"alter vrange dc={vdd if low_range else 0}")
+
+    def corner(self, code, low_range=False):
+        self.conditions(self.env["temp"], self.env["vdd"], code, low_range)
+
+    # -------------------------------------------------------------------------
+    # Small-signal gain
+    # -------------------------------------------------------------------------
+
+    def gain_db(self, start_hz=CENTRE_HZ, stop_hz=CENTRE_HZ, points=1):
+        """Differential voltage on the mixer load over half the source voltage."""
+        self.check_bias()
+        if self.sparam:
+            network = self.network(start_hz, stop_hz, points)
+            differential, _ = rf.mixed_mode(network)
+            # into a 200 ohm port from a 100 ohm one, Vout / (Vs/2) is sqrt(2) Sdd21
+            gain = np.abs(differential.s[:, 1, 0]) * np.sqrt(2)
+            frequency = network.f
+        else:
+            self.run(f"ac lin {points} {start_hz} {stop_hz}")
+            gain = np.abs(self.session.vector("v(out_p)") - self.session.vector("v(out_n)")) / 0.5
+            frequency = np.real(self.session.vector("frequency"))
+        return frequency, 20 * np.log10(gain)
+
+    def level(self, node):
+        return float(np.real(self.session.vector(node))[0])
+
+    def check_bias(self):
+        # the operating point under an analysis can settle on the dead state
+        self.run("op")
+        vbias = self.level("v(xlna.vbias)")
+        if not 0.25 < vbias < 1.0:
+            raise SimulationError(f"bias off in the operating point (vbias {vbias:.3f} V)")
+
+    def network(self, start_hz, stop_hz, points, sweep="lin"):
+        self.run(f"sp {sweep} {points} {start_hz} {stop_hz}")
+        frequency = np.real(self.session.vector("frequency"))
+        s = np.empty((frequency.size, 4, 4), dtype=complex)
+        for row in range(4):
+            for column in range(4):
+                s[:, row, column] = self.session.vector(f"S_{row + 1}_{column + 1}")
+        return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s,
+                            z0=[50, 50, 100, 100])
+
+    # -------------------------------------------------------------------------
+    # Trim search
+    # -------------------------------------------------------------------------
+
+    def search(self):
+        gains = {}
+        for code in trim.CODES:
+            self.conditions(SEARCH_TEMP, SEARCH_VDD, code)
+            gains[code] = float(self.gain_db()[1][0])
+        code = trim.pick_code(gains)
+        print(f"code = {code}")
+        print(f"search_low_db = {gains[0]:.4f}")
+        print(f"search_high_db = {gains[15]:.4f}")
+        return code
+
+    def operating_point(self):
+        """Core output DC and follower common mode at the held code."""
+        self.check_bias()
+        core = min(self.level("v(xlna.core_p)"), self.level("v(xlna.core_n)"))
+        follower = (self.level("v(out_p)") + self.level("v(out_n)")) / 2
+        print(f"core_dc_v = {core:.4f}")
+        print(f"follower_cm_v = {follower:.4f}")
+
+
+# =============================================================================
+# Benches
+# =============================================================================
+
+def bench_gain():
+    bench = Bench("ac.sp")
+    code = bench.search()
+    bench.corner(MID_CODE)
+    print(f"untrimmed_db = {bench.gain_db()[1][0]:.4f}")
+    bench.corner(code)
+    print(f"gain_db = {bench.gain_db()[1][0]:.4f}")
+    bench.operating_point()
+
+
+def bench_flatness():
+    bench = Bench("ac.sp")
+    code = bench.search()
+    bench.corner(code)
+    frequency, gain = bench.gain_db(2.5e9, 5.5e9, 61)
+    print(f"ripple_db = {rf.flatness_db(frequency, gain):.4f}")
+    print(f"gain_3g1_db = {np.interp(3.1e9, frequency, gain):.4f}")
+    print(f"gain_4g9_db = {np.interp(4.9e9, frequency, gain):.4f}")
+
+
+def bench_range():
+    bench = Bench("ac.sp")
+    code = bench.search()
+    bench.corner(code)
+    high = bench.gain_db()[1][0]
+    bench.corner(code, low_range=True)
+    low = bench.gain_db()[1][0]
+    print(f"high_range_db = {high:.4f}")
+    print(f"low_range_db = {low:.4f}")
+    print(f"step_db = {high - low:.4f}")
+
+
+def bench_noise():
+    bench = Bench("ac.sp")
+    code = bench.search()
+    bench.corner(code)
+
+    # source share of the output noise, from each side driven alone
+    transfer = 0.0
+    for driven, quiet in (("vacp", "vacn"), ("vacn", "vacp")):
+        bench.run(f"alter {quiet} acmag=0")
+        bench.run(f"alter {driven} acmag=1")
+        bench.run(f"ac lin 1 {CENTRE_HZ} {CENTRE_HZ}")
+        out = bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)")
+        transfer += float(np.abs(out[0]) ** 2)
+    boltzmann = 1.380649e-23
+    source = 4 * boltzmann * 290 * 50 * transfer
+
+    bench.run(f"noise v(out_p,out_n) vacp lin 1 {CENTRE_HZ} {CENTRE_HZ}")
+    # noise writes a spectrum plot and an integrated one; take the newest spectrum
+    spectrum = next((plot for plot in bench.session.plots()
+                     if plot.startswith("noise")
+                     and "onoise_spectrum" in bench.session.vectors(plot)), None)
+    if spectrum is None:
+        raise SimulationError("no noise spectrum plot")
+    bench.run(f"setplot {spectrum}")
+    total = float(np.real(bench.session.vector("onoise_spectrum"))[0]) ** 2
+    if not total > source > 0:
+        raise SimulationError(f"output noise {total:.3e} not above source share {source:.3e}")
+    print(f"nf_db = {10 * np.log10(total / source):.4f}")
+
+
+def bench_s11():
+    bench = Bench("sparam.sp")
+    code = bench.search()
+    for name, low_range in (("high", False), ("low", True)):
+        bench.corner(code, low_range)
+        differential, _ = rf.mixed_mode(bench.network(2.5e9, 5.5e9, 61))
+        print(f"{name}_db = {rf.worst_s11_db(differential):.4f}")
+
+
+def bench_stability():
+    bench = Bench("sparam.sp")
+    code = bench.search()
+    for name, low_range in (("high", False), ("low", True)):
+        bench.corner(code, low_range)
+        modes = rf.mixed_mode(bench.network(0.1e9, 25e9, 20, sweep="dec"))
+        for mode, network in zip(("dm", "cm"), modes):
+            k, delta = rf.stability([network])
+            print(f"k_{name}_{mode} = {k:.4f}")
+            print(f"delta_{name}_{mode} = {delta:.4f}")
+        k, delta = rf.stability(list(modes))
+        print(f"k_{name} = {k:.4f}")
+        print(f"delta_{name} = {delta:.4f}")
+
+
+def write_pulse_source(amplitude_v):
+    starts = FIRST_PULSE_S + PULSE_PERIOD_S * np.arange(PULSE_COUNT)
+    expression = pulse.spice_expression(starts, BITS, CARRIER_HZ, SIGMA_S, amplitude_v / 2)
+    lines = ["* Generated by benches/lna_bench.py for this run, do not edit.",
+             f"bpulsep pulse_p 0 v = {expression}",
+             f"bpulsen pulse_n 0 v = -({expression})"]
+    pathlib.Path("pulse_source.spice").write_text("\n".join(lines) + "\n")
+    return starts
+
+
+def transient_bench(amplitude_v):
+    env = environment()
+    os.chdir(env["dir"])
+    starts = write_pulse_source(amplitude_v)
+    bench = Bench("tran.sp")
+    return bench, starts
+
+
+def bench_current():
+    bench, _ = transient_bench(0.0)
+    code = bench.search()
+    bench.corner(code)
+    # idle current after the ramp, from a transient
+    bench.run("alterparam range_low_at=10")
+    bench.run("alterparam range_high_at=20")
+    for pin, bit in zip(PINS, trim.code_bits(code)):
+        bench.run(f"alterparam {pin}={bit}")
+    bench.run("reset")
+    bench.run("tran 1n 3u")
+    time = np.real(bench.session.vector("time"))
+    supply = -np.real(bench.session.vector("i(vsupply)"))
+    late = time >= 2.5e-6
+    print(f"idd_ma = {supply[late].mean() * 1e3:.4f}")
+
+
+def bench_tran():
+    bench, starts = transient_bench(SOURCE_V)
+    code = bench.search()
+    period = PULSE_PERIOD_S
+    low_at = starts[7] + period / 2
+    high_at = starts[15] + period / 2
+    for pin, bit in zip(PINS, trim.code_bits(code)):
+        bench.run(f"alterparam {pin}={bit}")
+    bench.run(f"alterparam range_low_at={low_at:.6e}")
+    bench.run(f"alterparam range_high_at={high_at:.6e}")
+    bench.run(f"alterparam train_at={starts[0] - 5 * SIGMA_S:.6e}")
+    bench.run("reset")
+    stop = starts[-1] + 5e-9
+    # No global maximum step: truncation error sets the step once the one
+    # breakpoint at train_at has cut it ahead of the first pulse. At the
+    # default trtol of 7 the carrier came out 0.65 dB low against a 10 ps
+    # step; at 1 it lies within 0.02 dB for 4% of the points.
+    bench.run("option trtol=1")
+    bench.run(f"tran 0.5n {stop:.6e}")
+    time = np.real(bench.session.vector("time"))
+    out = np.real(bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)"))
+    print(f"points = {time.size}")
+    keep = time > starts[0] - 10e-9
+    found, lag = pulse.amplitudes(time[keep], out[keep], starts, CARRIER_HZ, SIGMA_S)
+    ranges = ["high"] * 8 + ["low"] * 8 + ["high"] * 8
+    result = pulse.judge(found, BITS, ranges, SOURCE_V, FLOOR_DB)
+    print(f"lag_ps = {lag * 1e12:.1f}")
+    print(f"pulse_gain_db = {result['gain_db']['high']:.4f}")
+    print(f"pulse_gain_low_db = {result['gain_db']['low']:.4f}")
+    print(f"pulse_errors = {result['errors']}")
+
+
+BENCHES = {"gain": bench_gain, "flatness": bench_flatness, "range": bench_range,
+           "noise": bench_noise, "s11": bench_s11, "stability": bench_stability,
+           "current": bench_current, "tran": bench_tran}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args()
+    try:
+        BENCHES[args.bench]()
+    except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError) as error:
+        sys.exit(f"{args.bench}: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+* =============================================================================
+* lna_top.spice  Whole LNA with off-core parts and wire loads
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Lumped inductor
+* -----------------------------------------------------------------------------
+* Series loss for Q = 10 at 4 GHz, a shunt capacitance for the self-resonance
+* and substrate capacitance split over both ends. The kit has no inductor model.
+.subckt lna_inductor a b vss l=1n fsrf=16g csub=40f
+lmain  a     mid   {l}
+rloss  mid   b     {2*3.14159265*4e9*l/10}
+cshunt a     b     {1/((2*3.14159265*fsrf)^2*l)}
+csuba  a     vss   {csub/2}
+csubb  b     vss   {csub/2}
+.ends lna_inductor
+
+* -----------------------------------------------------------------------------
+* Top
+* -----------------------------------------------------------------------------
+.subckt lna_top rfin_p rfin_n out_p out_n range_lo trim3 trim2 trim1 trim0 vdd vss
+
+* pads and ESD
+xpadp    rfin_p vss cparasitic c=80f                  $ RF pad, estimated
+xpadn    rfin_n vss cparasitic c=80f
+xesdup   vdd rfin_p vss diodevdd_2kv
+xesddp   vdd rfin_p vss diodevss_2kv
+xesdun   vdd rfin_n vss diodevdd_2kv
+xesddn   vdd rfin_n vss diodevss_2kv
+
+* gate inductors
+xlgp     rfin_p gate_p vss lna_inductor l=2.9n fsrf=25g csub=40f
+xlgn     rfin_n gate_n vss lna_inductor l=2.9n fsrf=25g csub=40f
+
+* core and load inductors
+xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
+xllp     load_p vdd vss lna_inductor l=3.1n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=3.1n fsrf=25g csub=40f
+
+* bias and followers
+xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
+xfollow  core_p core_n out_p out_n vsfn vdd vss lna_follower
+
+* supply decoupling
+* The series rsil damps the bond-wire resonance with the decoupling, which
+* otherwise lifts the supply impedance near 1 GHz in common mode.
+xdecap   vdd decap_mid cap_cmim w=80u l=80u           $ 9.6 pF
+xdecapb  decap_mid vss cparasitic c=0.96p             $ bottom plate, estimated
+xdamp    decap_mid vss vss rsil w=10u l=2u            $ about 2 ohm
+xdecap2  vdd vss cap_cmim w=80u l=80u                 $ 9.6 pF undamped
+
+* wire loads, estimated
+xwgp     gate_p vss cparasitic c=30f
+xwgn     gate_n vss cparasitic c=30f
+xwcp     core_p vss cparasitic c=30f
+xwcn     core_n vss cparasitic c=30f
+xwop     out_p vss cparasitic c=30f
+xwon     out_n vss cparasitic c=30f
+xwbias   vbias vss cparasitic c=20f
+xwcas    vcas vss cparasitic c=20f
+xwbleed  vbleed vss cparasitic c=20f
+xwsfn    vsfn vss cparasitic c=20f
+.ends lna_top

@@ -1,0 +1,38 @@
+# =============================================================================
+# trim.py  Gain trim code picker
+# =============================================================================
+"""Pick the trim code whose high-range gain at 4 GHz is nearest the target.
+
+The gains are read at 27 C and 1.2 V at the corner's process; the code is
+then held over supply and temperature.
+"""
+
+import math
+
+CODES = range(16)
+TARGET_DB = 13.0
+
+
+class TrimError(ValueError):
+    """The gain table cannot be trimmed from."""
+
+
+def pick_code(gains_db, target_db=TARGET_DB):
+    """Return the code nearest target_db; a tie goes to the lower code."""
+    if not isinstance(gains_db, dict):
+        raise TrimError("gains must map code to gain in dB")
+    missing = [code for code in CODES if code not in gains_db]
+    extra = [code for code in gains_db if code not in CODES]
+    if missing or extra:
+        raise TrimError(f"need codes 0 to 15 exactly; missing {missing}, unexpected {extra}")
+    for code, gain in gains_db.items():
+        if not isinstance(gain, (int, float)) or not math.isfinite(gain):
+            raise TrimError(f"code {code} has no finite gain ({gain!r})")
+    return min(CODES, key=lambda code: (abs(gains_db[code] - target_db), code))
+
+
+def code_bits(code):
+    """Pin levels trim3..trim0 of a code, MSB first."""
+    if code not in CODES:
+        raise TrimError(f"code {code} is outside 0 to 15")
+    return tuple((code >> bit) & 1 for bit in (3, 2, 1, 0))
