@@ -5,12 +5,10 @@
 .param trim3=1 trim2=0 trim1=0 trim0=0 range=0
 
 * source, 100 ohm differential
-* The source resistors are held at 290 K so that .noise gives the standard
-* noise figure at any corner temperature.
 vacp     src_p  0      dc 0 ac 0.5
 vacn     src_n  0      dc 0 ac 0.5 180
-rsrcp    src_p  tee_p  50 temp=16.85
-rsrcn    src_n  tee_n  50 temp=16.85
+rsrcp    src_p  tee_p  50
+rsrcn    src_n  tee_n  50
 xteep    tee_p  rfin_p bias_tee
 xteen    tee_n  rfin_n bias_tee
 

@@ -39,8 +39,10 @@ xwss   0      vss   bond_wire
 * -----------------------------------------------------------------------------
 * Mixer RF port
 * -----------------------------------------------------------------------------
+* The port resistance is noiseless because its noise belongs to the mixer's
+* own noise figure, not the LNA's.
 .subckt mixer_port outp outn vss
-rmixer outp  outn  200
+rmixer outp  outn  200 noisy=0
 cmixp  outp  vss   150f
 cmixn  outn  vss   150f
 .ends mixer_port

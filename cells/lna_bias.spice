@@ -10,20 +10,20 @@
 * ----------------------------------------------------------------------------
 
 * NMOS pair at the density of M1
-xmn1       reference_drain ngate           vss             vss             sg13_lv_nmos  w=3u     l=0.13u  ng=1   $ 28 uA/um as M1, gm/ID 9 and VGS 0.64 V from the table
-xmn3       ngate           vcas            reference_drain vss             sg13_lv_nmos  w=3u     l=0.13u  ng=1   $ copy of M2r at the same density, so MN1 sees the Vds of M1
-xmn2       wide_drain      ngate           wide_source     vss             sg13_lv_nmos  w=12u    l=0.13u  ng=4   $ K = 4 in 3 um fingers as MN1
-xmn4       pgate           vcas            wide_drain      vss             sg13_lv_nmos  w=12u    l=0.13u  ng=4   $ equal Vds on MN1 and MN2 against DIBL
+xmn1       reference_drain ngate           vss             vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ 28 uA/um as M1, gm/ID 9 and VGS 0.64 V from the table, two fingers against offset
+xmn3       ngate           vcas            reference_drain vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ copy of M2r at the same density, so MN1 sees the Vds of M1
+xmn2       wide_drain      ngate           wide_source     vss             sg13_lv_nmos  w=48u    l=0.13u  ng=16  $ K = 8 in 3 um fingers as MN1, a larger drop on Rref against offset
+xmn4       pgate           vcas            wide_drain      vss             sg13_lv_nmos  w=48u    l=0.13u  ng=16  $ equal Vds on MN1 and MN2 against DIBL
 
 * The cascodes above hold MN1 and MN2 at equal Vds. Without them the Vds
 * mismatch follows the supply, and gm x R fell a further 0.9 dB at ss_cold.
-xrref      wide_source     vss             vss                             rsil          w=1u     l=187u          $ about 1.3 kohm, sets 83 uA and 0.5 mA at code 8 (tt)
+xrref      wide_source     vss             vss                             rsil          w=2u     l=253u          $ about 0.9 kohm, sets 166 uA and 0.5 mA at code 8 (tt)
 
 * PMOS mirror
 * PMOS fingers stay at 3 um in every mirror and leg. Fingers wider than about
 * 16 um get a different threshold in this model and break the ratios.
-xmp1       ngate           pgate           vdd             vdd             sg13_lv_pmos  w=60u    l=1u     ng=20  $ four units, long L keeps the mirror error below 4% at 1.08 and 1.32 V
-xmp2       pgate           pgate           vdd             vdd             sg13_lv_pmos  w=60u    l=1u     ng=20  $ four units, gm/ID 10 from the operating point (table is at L = 0.13 um)
+xmp1       ngate           pgate           vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ eight units, long L keeps the mirror error below 4% at 1.08 and 1.32 V
+xmp2       pgate           pgate           vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ eight units, gm/ID 10 from the operating point (table is at L = 0.13 um)
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -84,12 +84,12 @@ xm1r       replica_mid     vbias           vss             vss             sg13_
 * ----------------------------------------------------------------------------
 
 * bleed reference
-xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=1.8u   l=0.13u  ng=1   $ I_rep/8, narrow finger needs 1.8 um rather than 1.5 um
-xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=2u     l=0.26u  ng=1   $ diode copied by the core bleed
+xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=6.9u   l=0.13u  ng=3   $ I_rep/2 for four diode units, 2.3 um fingers make up the narrow-width loss
+xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=8u     l=0.26u  ng=4   $ four units of the core bleed (2 um, 0.26 um), I_rep/8 each
 
 * follower sink reference
-xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=18u    l=1u     ng=6   $ 1.2 units, 25 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=5u     l=0.13u  ng=1   $ gm/ID 15 from the table, copied about 200 times per side
+xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=36u    l=1u     ng=12  $ 2.4 units, 50 uA at tt
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=10u    l=0.13u  ng=2   $ gm/ID 15 from the table, two 5 um fingers copied 96 times per side
 
 * cascode reference
 * At 1.08 V the vcas leg leaves saturation and vcas settles 70 to 120 mV

@@ -31,9 +31,15 @@ xrbn    vbias     gaten     vss       rhigh         w=0.5u    l=10u
 xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=192u  l=0.13u  ng=48
 xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=192u  l=0.13u  ng=48
 
-* M2 gm/ID 6.9 from the table, narrow to keep out_core capacitance down
-xm2p    outp      vcas      drainp    vss           sg13_lv_nmos  w=144u  l=0.13u  ng=32
-xm2n    outn      vcas      drainn    vss           sg13_lv_nmos  w=144u  l=0.13u  ng=32
+* M2 is 1.5 times as wide as M1 and sits in an isolated p-well with its bulk
+* on the source. Both lower its VGS and keep M1 out of triode at 1.08 V, where
+* M1 VDS was 0.19 V at ss_hot with a 144 um M2 bulked on vss.
+xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=288u  l=0.13u  ng=64
+xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=288u  l=0.13u  ng=64
+
+* isolation wells of M2, estimated at 20 x 16 um
+xiso2p  drainp    vdd       vss                     isolbox       w=20u     l=16u
+xiso2n  drainn    vdd       vss                     isolbox       w=20u     l=16u
 
 * vcas decoupling, bottom plate on vss
 xccas   vcas      vss       cap_cmim                w=52u     l=52u
@@ -46,10 +52,10 @@ xccas   vcas      vss       cap_cmim                w=52u     l=52u
 xrlp    outp      ldp       vss       rsil          w=4u      l=58u
 xrln    outn      ldn       vss       rsil          w=4u      l=58u
 
-* Bleed of 62 replica units (k x I_rep/8) carries about 45 % of the M1
-* current, so out_core stays above 0.45 V at ss_hot with I_rep at 1.3x.
-xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=124u  l=0.26u  ng=62
-xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=124u  l=0.26u  ng=62
+* Bleed of 72 replica units (k x I_rep/8) carries about half of the M1
+* current, so out_core stays above 0.45 V at ss_hot with the wider M2.
+xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=144u  l=0.26u  ng=72
+xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=144u  l=0.26u  ng=72
 
 * ----------------------------------------------------------------------------
 * Shunt feedback

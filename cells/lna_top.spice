@@ -34,19 +34,23 @@ xlgn     rfin_n gate_n vss lna_inductor l=2.9n fsrf=25g csub=40f
 
 * core and load inductors
 xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
-xllp     load_p vdd vss lna_inductor l=3.1n fsrf=25g csub=40f
-xlln     load_n vdd vss lna_inductor l=3.1n fsrf=25g csub=40f
+xllp     load_p vdd vss lna_inductor l=4.0n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=4.0n fsrf=25g csub=40f
 
 * bias and followers
 xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
 xfollow  core_p core_n out_p out_n vsfn vdd vss lna_follower
 
 * supply decoupling
-* The series rsil damps the bond-wire resonance with the decoupling, which
-* otherwise lifts the supply impedance near 1 GHz in common mode.
+* The two 1 nH bond wires and the decoupling resonate near 0.7 GHz, and with
+* no tail source the core's common-mode loop runs through that resonance. The
+* damped branch is twice the undamped cap and its rsil is near sqrt(L/C), so
+* the supply impedance stays flat (2 ohm left Rollett K at 0.51 at ff_cold).
 xdecap   vdd decap_mid cap_cmim w=80u l=80u           $ 9.6 pF
 xdecapb  decap_mid vss cparasitic c=0.96p             $ bottom plate, estimated
-xdamp    decap_mid vss vss rsil w=10u l=2u            $ about 2 ohm
+xdecap3  vdd decap_mid cap_cmim w=80u l=80u           $ 9.6 pF
+xdecap3b decap_mid vss cparasitic c=0.96p             $ bottom plate, estimated
+xdamp    decap_mid vss vss rsil w=10u l=15u           $ about 11 ohm
 xdecap2  vdd vss cap_cmim w=80u l=80u                 $ 9.6 pF undamped
 
 * wire loads, estimated

@@ -6,6 +6,8 @@ that gives each pulse's complex amplitude."""
 
 import numpy as np
 
+from tickpulse.record import checked
+
 
 class PulseError(ValueError):
     """The record cannot be judged."""
@@ -29,14 +31,7 @@ def spice_expression(starts_s, bits, carrier_hz, sigma_s, amplitude_v):
 
 
 def _uniform(time_s, value, carrier_hz):
-    time_s = np.asarray(time_s, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time_s.ndim != 1 or time_s.shape != value.shape or time_s.size < 2:
-        raise PulseError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(value))):
-        raise PulseError("record has non-finite samples")
-    if np.any(np.diff(time_s) <= 0):
-        raise PulseError("time must increase")
+    time_s, value = checked(time_s, value, PulseError)
     step = 1 / (32 * carrier_hz)
     grid = np.arange(time_s[0], time_s[-1], step)
     return grid, np.interp(grid, time_s, value)

@@ -6,6 +6,8 @@ final value."""
 
 import numpy as np
 
+from tickpulse.record import checked
+
 
 class SettleError(ValueError):
     """The record cannot give a settling time."""
@@ -17,14 +19,7 @@ def settle_time(time_s, value, reference_s, tolerance=0.02, floor=0.0):
     A record whose final value lies below floor never started, so the whole
     time after the reference is returned, which fails any sensible limit.
     """
-    time_s = np.asarray(time_s, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time_s.ndim != 1 or time_s.shape != value.shape or time_s.size < 3:
-        raise SettleError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(value))):
-        raise SettleError("record has non-finite samples")
-    if np.any(np.diff(time_s) <= 0):
-        raise SettleError("time must increase")
+    time_s, value = checked(time_s, value, SettleError, least=3)
     if not time_s[0] <= reference_s < time_s[-1]:
         raise SettleError("reference lies outside the record")
     final = value[-1]
