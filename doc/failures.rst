@@ -105,3 +105,78 @@ entry, on the schematic.
 
 3 Integration
 =============
+
+The first integration of the three blocks (``signoff run
+signoff/tickpulse.toml``, on the schematic) missed several rows that the
+block benches had met. Three attempts are recorded for the rows still open.
+The figures of each attempt are the worst corner of a whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Integrated gain 7.5 dB at tt and mid code, against 9.9 dB expected
+       from the block benches
+     - The bleed copy in the bias still had the width for the first 18 um
+       replica.
+     - The copy scales with the 12 um replica (section 1).
+   * - Common-mode Rollett K of 0.51 at ff_cold, high range
+     - The 1 nH bond wires on vdd and vss resonate with the on-chip
+       decoupling near 0.7 GHz, and with no tail source the core's
+       common-mode loop runs through that resonance. A 2 ohm damper was far
+       below the tank's characteristic impedance of about 11 ohm.
+     - The damped branch is 19.2 pF with an 11 ohm rsil beside 9.6 pF
+       undamped. K is now 1.76 or more in both modes and ranges.
+   * - Trimmed gain spread 7.4 to 10.2 dB over 30 mismatch samples at tt
+     - The beta-multiplier pair set the spread. Its error moves the
+       replica current, vcas and the follower sink together, and in the
+       worst sample vcas fell 0.1 V.
+     - A multiplier ratio of 8 with larger devices, and larger bleed and
+       sink references. The spread is now 11.20 to 11.78 dB.
+   * - Supply current 32.7 mA at tt after the gain retune
+     - The wider M2 kept M1 out of triode, so M1 drew more at a given code,
+       and the trim moved to code 14.
+     - The follower sinks went from 192 to 168 copies of the vsfn diode.
+       The current is 31.6 mA at a cost of under 0.1 dB of gain.
+   * - Gain after trim at ss_hot, attempt 1: 5.84 dB
+     - At 85 C and 1.08 V the code picked at 27 C and 1.2 V drives M1 into
+       triode (M1 VDS 0.19 V against a VDSAT of 0.26 V), and the follower
+       lost 5.1 dB.
+     - Attempt 2 follows.
+   * - Gain after trim at ss_hot, attempt 2: 8.15 dB
+     - M2 was widened to 288 um and placed with the followers in isolated
+       p-wells (bulk on source, isolation well kept as an isolbox), the
+       bleed rose to 72 units and Lload to 4.0 nH. The constant-gm bias
+       still raises M1 to 10 mA at ss_hot, where M1 and M2 sit at the edge
+       of triode.
+     - Attempt 3 follows.
+   * - Gain after trim at ss_hot, attempt 3: 7.27 and 7.94 dB
+     - A larger bleed share (84 and 96 units) lifted the core output DC but
+       added the bleed's output conductance and capacitance, so gain fell
+       at every corner and flatness at ss_hot stayed at 1.45 and 1.35 dB.
+     - Reverted to 72 units (8.11 dB). The row stays open. A lower M1
+       current density and a vcas nearer vdd at 1.08 V are the remaining
+       levers.
+   * - Flatness at ss_hot, attempts 1 to 3: 1.29, 1.39 and 1.35 to 1.45 dB
+     - The core output node holds about 0.55 pF against about 59 ohm, and
+       its pole near 4 to 5 GHz is not peaked away by Lload. The off
+       low-range load branch (1 pF coupling cap, its bottom plate and the
+       128 um switches) is its largest load. Moving it off the output in a
+       trial raised the gain 0.8 dB and halved the droop, but the range
+       step then fell short.
+     - The row stays open at 1.38 dB. A range network with less off-state
+       capacitance is the remaining lever.
+   * - NF at ss_hot, attempts 1 to 3: 6.82, 5.71 and 5.54 dB
+     - M1 and M2 near triode at ss_hot lose gm, so the cascode and load
+       noise rise.
+     - The row stays open and follows the ss_hot headroom.
+   * - Retune trials that were dropped
+     - A 1.35 pF follower coupling cap added 0.1 dB at 4 GHz and lost at
+       4.9 GHz. Sink L of 0.2 to 0.4 um broke the mirror to the vsfn diode.
+       A 432 um M2 ran out of VDS at ss_hot. Lload of 5 to 6 nH lifted only
+       the low band. One range switch across both sides removed the
+       common-mode load and took K to 0.43 at ff_cold.
+     - Not used.

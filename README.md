@@ -32,7 +32,30 @@ The pins of `lna_top` are listed below.
 
 ## 3 Results
 
-RESULTS
+The figures below come from the sign-off run `signoff run signoff/tickpulse.toml` of 2026-12-23 on the circuits of commit df5ef44. Every figure is on the schematic (no layout is extracted yet), at the trimmed code unless the row says otherwise, and each column is one locked corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with low resistance and high capacitance at the slow corners and the reverse at the fast one.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Gain at 4 GHz, after trim (dB) | 10 to 15 | 11.58 | 8.11 | 10.52 | 13.52 | open at ss_hot |
+| Gain at 4 GHz, mid code 8 (dB) | printed | 11.09 | 8.59 | 11.55 | 12.64 | |
+| Trim code picked at 27 C, 1.2 V | | 14 | 11 | 11 | 15 | |
+| Gain after trim, 30 mismatch samples at tt (dB) | 10 to 15 | 11.20 to 11.78 | | | | met |
+| Flatness, 3.1 to 4.9 GHz (+/- dB) | at most 1.0 | 0.84 | 1.38 | 0.99 | 0.51 | open at ss_hot |
+| Low-range step at 4 GHz (dB) | 8 to 12 | 8.76 | 8.69 | 8.60 | 8.46 | met |
+| S11, high range (dB) | at most -6 | -11.77 | -10.36 | -11.94 | -12.02 | met |
+| S11, low range (dB) | at most -6 | -9.06 | -7.79 | -7.86 | -10.23 | met |
+| NF at 4 GHz (dB) | at most 4.5 (3.5 at tt, stretch) | 3.82 | 5.54 | 3.83 | 2.97 | open at ss_hot |
+| Supply current at tt (mA) | at most 32 | 31.58 | | | | met |
+| Rollett K, worse of both modes, high / low range | above 1 | 2.61 / 2.85 | 4.70 / 5.07 | 3.87 / 3.93 | 1.76 / 1.91 | met |
+| \|Delta\|, worse of both modes, high / low range | below 1 | 0.939 / 0.939 | 0.945 / 0.945 | 0.939 / 0.939 | 0.933 / 0.933 | met |
+| Bias settled after a 1 us / 100 us ramp (us) | at most 1 | 0.105 / 0.047 | 0.142 / 0.047 | 0.108 / 0.045 | 0.177 / 0.047 | met |
+| Whole circuit settled after a 1 us / 100 us ramp (us) | at most 1 | 0.582 / 0.009 | 0.362 / 0.009 | 0.128 / 0.007 | 0.793 / 0.009 | met |
+| Pulse-train gain, whole circuit from a ramped supply (dB) | 10 to 15 at tt | 11.32 | | | | met |
+| Pulses lost or inverted over both ranges | 0 | 0 | 0 | 0 | 0 | met |
+| Core output DC at the held code (V) | printed | 0.627 | 0.472 | 0.436 | 0.782 | |
+| Follower output common mode (V) | printed | 0.518 | 0.384 | 0.323 | 0.655 | |
+
+The rows of the model and of the drawn core (model agreement, P1dB, LU.b and wide-metal spacing) are not built yet. They stand with the three open rows in `signoff/pending`, which CI prints.
 
 ## 4 Use
 
