@@ -9,8 +9,8 @@
 * Beta multiplier
 * ----------------------------------------------------------------------------
 
-* NMOS pair at the density of M1
-xmn1       reference_drain ngate           vss             vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ 28 uA/um as M1, gm/ID 9 and VGS 0.64 V from the table, two fingers against offset
+* NMOS pair
+xmn1       reference_drain ngate           vss             vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ 28 uA/um, gm/ID 9 and VGS 0.64 V from the table, two fingers against offset
 xmn3       ngate           vcas            reference_drain vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ copy of M2r at the same density, so MN1 sees the Vds of M1
 xmn2       wide_drain      ngate           wide_source     vss             sg13_lv_nmos  w=48u    l=0.13u  ng=16  $ K = 8 in 3 um fingers as MN1, a larger drop on Rref against offset
 xmn4       pgate           vcas            wide_drain      vss             sg13_lv_nmos  w=48u    l=0.13u  ng=16  $ equal Vds on MN1 and MN2 against DIBL
@@ -76,8 +76,8 @@ xleg0      vbias           leg0            vdd             vdd             sg13_
 * Replica
 * ----------------------------------------------------------------------------
 
-xm2r       vbias           vcas            replica_mid     vss             sg13_lv_nmos  w=9u     l=0.13u  ng=2   $ 1/16 of M2, drain tied to the M1r gate
-xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=12u    l=0.13u  ng=3   $ 1/16 of M1, 41 uA/um at code 8
+xm2r       vbias           vcas            replica_mid     vss             sg13_lv_nmos  w=9u     l=0.13u  ng=2   $ drain tied to the M1r gate, denser than M2, so M1r sees 0.28 V to 0.39 V on M1 (tt)
+xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=12u    l=0.13u  ng=3   $ 1/16 of M1 in width, 41 uA/um at code 8, so M1 runs 17.2 times I_rep (tt)
 
 * ----------------------------------------------------------------------------
 * References
@@ -89,7 +89,7 @@ xbleed     vbleed          vbleed          vdd             vdd             sg13_
 
 * follower sink reference
 xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=36u    l=1u     ng=12  $ 2.4 units, 50 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=10u    l=0.13u  ng=2   $ gm/ID 15 from the table, two 5 um fingers copied 96 times per side
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=10u    l=0.13u  ng=2   $ gm/ID 15 from the table, its 5 um fingers copied 168 times per side
 
 * cascode reference
 * At 1.08 V the vcas leg leaves saturation and vcas settles 70 to 120 mV

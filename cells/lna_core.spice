@@ -27,7 +27,7 @@ xrbn    vbias     gaten     vss       rhigh         w=0.5u    l=10u
 * Cascode pair
 * ----------------------------------------------------------------------------
 
-* M1 8 mA at 42 uA/um, gm/ID 7.8 from the gm/ID table, 16x the replica
+* M1 8 mA at 42 uA/um, gm/ID 7.8 from the gm/ID table, 16x the replica width
 xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=192u  l=0.13u  ng=48
 xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=192u  l=0.13u  ng=48
 
