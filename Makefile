@@ -6,7 +6,7 @@ PYTHON  := .venv/bin/python
 CONFIG  := signoff/tickpulse.toml
 BENCHES := gain flatness range s11 noise current stability tran startup startup_loaded
 
-.PHONY: all venv gmid test typical corners signoff check clean
+.PHONY: all venv gmid test typical corners plots signoff check clean
 
 all: venv
 
@@ -32,8 +32,18 @@ typical: venv
 corners: venv
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
+# Datasheet curves from the flatness and s11 benches at every corner. A missed
+# row still leaves its curves, and a failed run leaves none, so plots.py stops.
+plots: venv
+	-signoff sim $(CONFIG) flatness --samples 0
+	-signoff sim $(CONFIG) s11 --samples 0
+	$(PYTHON) tools/plots.py
+
+# every configuration in signoff/, whole
 signoff: venv
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
 
 check: test signoff
 

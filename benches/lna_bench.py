@@ -176,6 +176,9 @@ def bench_flatness():
     code = bench.search()
     bench.corner(code)
     frequency, gain = bench.gain_db(2.5e9, 5.5e9, 61)
+    # the curve stays in the run folder for the datasheet plots
+    np.savetxt(bench.env["dir"] / "gain_curve.csv", np.column_stack([frequency, gain]),
+               delimiter=",", header="frequency_hz,gain_db", comments="")
     print(f"ripple_db = {rf.flatness_db(frequency, gain):.4f}")
     print(f"gain_3g1_db = {np.interp(3.1e9, frequency, gain):.4f}")
     print(f"gain_4g9_db = {np.interp(4.9e9, frequency, gain):.4f}")
@@ -230,10 +233,14 @@ def bench_noise():
 def bench_s11():
     bench = Bench("sparam.sp")
     code = bench.search()
+    curves = []
     for name, low_range in (("high", False), ("low", True)):
         bench.corner(code, low_range)
         differential, _ = rf.mixed_mode(bench.network(2.5e9, 5.5e9, 61))
         print(f"{name}_db = {rf.worst_s11_db(differential):.4f}")
+        curves.append(differential.s_db[:, 0, 0])
+    np.savetxt(bench.env["dir"] / "s11_curve.csv", np.column_stack([differential.f] + curves),
+               delimiter=",", header="frequency_hz,high_db,low_db", comments="")
 
 
 def bench_stability():

@@ -3,8 +3,10 @@ tickpulse-lna design failures
 =============================
 
 Each failure met while the first cut was built is listed with its cause and
-its fix. Figures come from the block benches and sign-off runs named in each
-entry, on the schematic.
+its fix. The figures of section 1 come from scratch benches of each block,
+run while it was sized and not kept in the project. Those of sections 2 and 3
+come from the project's benches through ``signoff sim`` and ``signoff run``.
+Every figure is on the schematic.
 
 1 Blocks
 ========

@@ -55,6 +55,12 @@ The figures below come from the sign-off run `signoff run signoff/tickpulse.toml
 | Core output DC at the held code (V) | printed | 0.627 | 0.472 | 0.436 | 0.782 | |
 | Follower output common mode (V) | printed | 0.518 | 0.384 | 0.323 | 0.655 | |
 
+The curves below were drawn by `make plots` (`tools/plots.py` over `signoff sim` runs of the flatness and s11 benches at every corner, same circuits, on the schematic). The shaded band is 3.1 to 4.9 GHz.
+
+![Gain after trim over frequency at each corner](doc/gain.png)
+
+![Differential S11 in both ranges at each corner](doc/s11.png)
+
 The rows of the model and of the drawn core (model agreement, P1dB, LU.b and wide-metal spacing) are not built yet. They stand with the three open rows in `signoff/pending`, which CI prints.
 
 ## 4 Use
@@ -69,7 +75,7 @@ The tests, which CI runs (pytest on the measurement code, then `signoff run sign
 
     make check
 
-Other targets are `make gmid` (the gm/ID table) and `make corners` (every bench at typical).
+Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical) and `make plots` (the datasheet curves, which are generated files).
 
 ## 5 Contents
 
