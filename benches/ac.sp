@@ -3,6 +3,7 @@
 * ac.sp  Small-signal gain, range and noise testbench
 * =============================================================================
 .param trim3=1 trim2=0 trim1=0 trim0=0 range=0
+.param ramp=1u
 
 * source, 100 ohm differential
 vacp     src_p  0      dc 0 ac 0.5
@@ -12,20 +13,21 @@ rsrcn    src_n  tee_n  50
 xteep    tee_p  rfin_p bias_tee
 xteen    tee_n  rfin_n bias_tee
 
-* supply
-vsupply  supply 0      dc {vdd}
+* supply, ramped for the settled-state transient
+vsupply  supply 0      dc {vdd} pwl(0 0 {ramp} {vdd})
 xboard   supply vdd    vss board_supply
 
 * control pins through 1 kohm
-vrange   range_drive 0 dc {range*vdd}
+* The pins follow the supply, as from a register bank on the same rail.
+vrange   range_drive 0 dc {range*vdd} pwl(0 0 {ramp} {range*vdd})
 rrange   range_drive range_lo 1k
-vtrim3   trim3_drive 0 dc {trim3*vdd}
+vtrim3   trim3_drive 0 dc {trim3*vdd} pwl(0 0 {ramp} {trim3*vdd})
 rtrim3   trim3_drive trim3 1k
-vtrim2   trim2_drive 0 dc {trim2*vdd}
+vtrim2   trim2_drive 0 dc {trim2*vdd} pwl(0 0 {ramp} {trim2*vdd})
 rtrim2   trim2_drive trim2 1k
-vtrim1   trim1_drive 0 dc {trim1*vdd}
+vtrim1   trim1_drive 0 dc {trim1*vdd} pwl(0 0 {ramp} {trim1*vdd})
 rtrim1   trim1_drive trim1 1k
-vtrim0   trim0_drive 0 dc {trim0*vdd}
+vtrim0   trim0_drive 0 dc {trim0*vdd} pwl(0 0 {ramp} {trim0*vdd})
 rtrim0   trim0_drive trim0 1k
 
 * LNA and mixer load

@@ -16,7 +16,7 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tickpulse import pulse, rf, trim                          # noqa: E402
+from tickpulse import bias, netlist, pulse, rf, trim           # noqa: E402
 from tickpulse.ngspice import Session, SimulationError         # noqa: E402
 
 SEARCH_TEMP = 27
@@ -35,6 +35,12 @@ PULSE_COUNT = 24
 BITS = (1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1)
 # A pulse more than 6 dB under its range's least specified gain is lost.
 FLOOR_DB = {"high": 4.0, "low": -8.0}
+
+# Settled-state transient behind every small-signal figure
+RAMP_S = 1e-6
+SETTLE_S = 3e-6
+SETTLED_NODES = ("v(xlna.core_p)", "v(xlna.core_n)", "v(xlna.xcore.drainp)",
+                 "v(xlna.xcore.drainn)", "v(xlna.vcas)", "v(xlna.vbias)", "i(vsupply)")
 
 
 # =============================================================================
@@ -123,6 +129,53 @@ class Bench:
         if not 0.25 < vbias < 1.0:
             raise SimulationError(f"bias off in the operating point (vbias {vbias:.3f} V)")
 
+    def check_settled(self, label, code, low_range=False, search=False, quiet=False):
+        """Fail unless op equals the state reached from a ramped supply.
+
+        op has converged to a false point on this circuit (out_core 0.25 V
+        against 0.52 V from a ramp at ff, 1.08 V, 85 C), so every state that a
+        small-signal figure is taken at is compared with a transient.
+        """
+        temp, vdd = (SEARCH_TEMP, SEARCH_VDD) if search else (self.env["temp"], self.env["vdd"])
+        self.conditions(temp, vdd, code, low_range)
+        self.check_bias()
+        static = {node: self.level(node) for node in SETTLED_NODES}
+
+        # pin levels as parameters, so the ramp reaches them
+        self.run(f"alterparam vdd={vdd}")
+        for pin, bit in zip(PINS, trim.code_bits(code)):
+            self.run(f"alterparam {pin}={bit}")
+        self.run(f"alterparam range={1 if low_range else 0}")
+        self.run("reset")
+        self.run(f"option temp={temp}")
+        self.run(f"tran 5n {RAMP_S + SETTLE_S:.3e}")
+        settled = {node: float(np.real(self.session.vector(node))[-1]) for node in SETTLED_NODES}
+
+        self.run(f"alterparam vdd={self.env['vdd']}")
+        self.run("reset")
+        self.conditions(temp, vdd, code, low_range)
+        try:
+            differences, worst = bias.compare(static, settled)
+        except bias.OperatingPointError as error:
+            raise SimulationError(f"{label}: {error}") from error
+        voltage = max(abs(value) for node, value in differences.items() if node.startswith("v("))
+        if quiet:
+            return voltage, worst
+        print(f"settled_{label}_mv = {voltage * 1e3:.4g}")
+        print(f"settled_{label}_ratio = {worst:.4g}")
+        return voltage, worst
+
+    def device(self, model, parameter, **nets):
+        """A parameter of the core transistors on these nets, summed over
+        the instances that extraction may split them into."""
+        text = self.env["netlist"].read_text()
+        names = netlist.transistors(text, "lna_core", model, **nets)
+        inner = "nsg13_lv_nmos" if "nmos" in model else "nsg13_lv_pmos"
+        values = [self.level(f"@n.xlna.xcore.{name}.{inner}[{parameter}]") for name in names]
+        if parameter in ("ids", "gm"):
+            return sum(values)
+        return min(values) if parameter == "vds" else max(values)
+
     def network(self, start_hz, stop_hz, points, sweep="lin"):
         self.run(f"sp {sweep} {points} {start_hz} {stop_hz}")
         frequency = np.real(self.session.vector("frequency"))
@@ -145,36 +198,83 @@ class Bench:
         code = trim.pick_code(gains)
         print(f"code = {code}")
         print(f"search_low_db = {gains[0]:.4f}")
+        print(f"search_mid_db = {gains[MID_CODE]:.4f}")
         print(f"search_high_db = {gains[15]:.4f}")
+        for name, value in trim.span(gains).items():
+            print(f"search_{name} = {value:.4f}")
+
+        # every code, since one false point can move the pick
+        checks = [self.check_settled(f"code {each}", each, search=True, quiet=True)
+                  for each in trim.CODES]
+        print(f"settled_search_mv = {max(voltage for voltage, _ in checks) * 1e3:.4g}")
+        print(f"settled_search_ratio = {max(worst for _, worst in checks):.4g}")
         return code
 
     def operating_point(self):
-        """Core output DC and follower common mode at the held code."""
+        """Headroom of the cascode, gm x RL and the output levels at the held code."""
         self.check_bias()
+        margins = {"m1": [], "m2": []}
+        gm_rl = []
+        for side in ("p", "n"):
+            m1 = {"d": f"drain{side}", "g": f"gate{side}"}
+            m2 = {"d": f"out{side}", "g": "vcas", "s": f"drain{side}"}
+            bleed = {"d": f"out{side}", "g": "vbleed"}
+            for name, nets in (("m1", m1), ("m2", m2)):
+                margins[name].append(self.device("sg13_lv_nmos", "vds", **nets)
+                                     - self.device("sg13_lv_nmos", "vdss", **nets))
+            # RL carries M2's current less the bleed's
+            load = (self.device("sg13_lv_nmos", "ids", **m2)
+                    - abs(self.device("sg13_lv_pmos", "ids", **bleed)))
+            drop = self.level(f"v(xlna.load_{side})") - self.level(f"v(xlna.core_{side})")
+            gm_rl.append(self.device("sg13_lv_nmos", "gm", **m1) * drop / load)
+        m1_margin, m2_margin = min(margins["m1"]), min(margins["m2"])
         core = min(self.level("v(xlna.core_p)"), self.level("v(xlna.core_n)"))
         follower = (self.level("v(out_p)") + self.level("v(out_n)")) / 2
+        print(f"m1_margin_v = {m1_margin:.4f}")
+        print(f"m2_margin_v = {m2_margin:.4f}")
+        print(f"headroom_v = {min(m1_margin, m2_margin):.4f}")
+        print(f"gm_rl = {min(gm_rl):.4f}")
+        print(f"m1_ma = {self.device('sg13_lv_nmos', 'ids', d='drainp', g='gatep') * 1e3:.4f}")
         print(f"core_dc_v = {core:.4f}")
+        print(f"vcas_v = {self.level('v(xlna.vcas)'):.4f}")
+        print(f"vcas_below_vdd_v = {self.level('v(vdd)') - self.level('v(xlna.vcas)'):.4f}")
         print(f"follower_cm_v = {follower:.4f}")
+
+    def split_db(self, prefix=""):
+        """Input match, core and follower shares of the last ac run's gain."""
+        def differential(positive, negative):
+            return np.abs(self.session.vector(f"v({positive})") - self.session.vector(f"v({negative})"))
+        gate = differential("xlna.xcore.gatep", "xlna.xcore.gaten")
+        core = differential("xlna.core_p", "xlna.core_n")
+        out = differential("out_p", "out_n")
+        print(f"{prefix}match_db = {20 * np.log10(gate[0] / 0.5):.4f}")
+        print(f"{prefix}core_gain_db = {20 * np.log10(core[0] / gate[0]):.4f}")
+        print(f"{prefix}follower_loss_db = {-20 * np.log10(out[0] / core[0]):.4f}")
 
 
 # =============================================================================
 # Benches
 # =============================================================================
 
-def bench_gain():
+def bench_gain(hold=None):
     bench = Bench("ac.sp")
     code = bench.search()
-    bench.corner(MID_CODE)
+    bench.check_settled("mid", MID_CODE)
     print(f"untrimmed_db = {bench.gain_db()[1][0]:.4f}")
-    bench.corner(code)
+    bench.split_db("mid_")
+    if hold is not None:
+        code = hold
+        print(f"held_code = {code}")
+    bench.check_settled("held", code)
     print(f"gain_db = {bench.gain_db()[1][0]:.4f}")
+    bench.split_db()
     bench.operating_point()
 
 
 def bench_flatness():
     bench = Bench("ac.sp")
     code = bench.search()
-    bench.corner(code)
+    bench.check_settled("held", code)
     frequency, gain = bench.gain_db(2.5e9, 5.5e9, 61)
     # the curve stays in the run folder for the datasheet plots
     np.savetxt(bench.env["dir"] / "gain_curve.csv", np.column_stack([frequency, gain]),
@@ -187,9 +287,9 @@ def bench_flatness():
 def bench_range():
     bench = Bench("ac.sp")
     code = bench.search()
-    bench.corner(code)
+    bench.check_settled("high", code)
     high = bench.gain_db()[1][0]
-    bench.corner(code, low_range=True)
+    bench.check_settled("low", code, low_range=True)
     low = bench.gain_db()[1][0]
     print(f"high_range_db = {high:.4f}")
     print(f"low_range_db = {low:.4f}")
@@ -199,7 +299,7 @@ def bench_range():
 def bench_noise():
     bench = Bench("ac.sp")
     code = bench.search()
-    bench.corner(code)
+    bench.check_settled("held", code)
 
     # source share of the output noise, from each side driven alone
     transfer = 0.0
@@ -235,7 +335,7 @@ def bench_s11():
     code = bench.search()
     curves = []
     for name, low_range in (("high", False), ("low", True)):
-        bench.corner(code, low_range)
+        bench.check_settled(name, code, low_range)
         differential, _ = rf.mixed_mode(bench.network(2.5e9, 5.5e9, 61))
         print(f"{name}_db = {rf.worst_s11_db(differential):.4f}")
         curves.append(differential.s_db[:, 0, 0])
@@ -247,7 +347,7 @@ def bench_stability():
     bench = Bench("sparam.sp")
     code = bench.search()
     for name, low_range in (("high", False), ("low", True)):
-        bench.corner(code, low_range)
+        bench.check_settled(name, code, low_range)
         modes = rf.mixed_mode(bench.network(0.1e9, 25e9, 20, sweep="dec"))
         for mode, network in zip(("dm", "cm"), modes):
             k, delta = rf.stability([network])
@@ -330,9 +430,16 @@ BENCHES = {"gain": bench_gain, "flatness": bench_flatness, "range": bench_range,
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--hold-code", type=int, choices=trim.CODES,
+                        help="gain bench only: hold this code instead of the picked one")
     args = parser.parse_args()
+    if args.hold_code is not None and args.bench != "gain":
+        parser.error("--hold-code applies to the gain bench only")
     try:
-        BENCHES[args.bench]()
+        if args.hold_code is not None:
+            BENCHES[args.bench](hold=args.hold_code)
+        else:
+            BENCHES[args.bench]()
     except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError) as error:
         sys.exit(f"{args.bench}: {error}")
 

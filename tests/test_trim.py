@@ -3,7 +3,7 @@
 # =============================================================================
 import pytest
 
-from tickpulse.trim import TrimError, code_bits, pick_code
+from tickpulse.trim import TrimError, code_bits, pick_code, span
 
 
 def linear_gains(first_db, step_db):
@@ -60,3 +60,38 @@ def test_code_bits_msb_first():
     assert code_bits(13) == (1, 1, 0, 1)
     with pytest.raises(TrimError):
         code_bits(16)
+
+
+def test_span_of_a_centred_table():
+    # 11.0 to 14.75 dB
+    report = span(linear_gains(11.0, 0.25))
+    assert report["inside_db"] == pytest.approx(1.75)
+    assert report["largest_step_db"] == pytest.approx(0.25)
+    assert report["least_step_db"] == pytest.approx(0.25)
+
+
+def test_span_takes_the_nearer_end_both_ways():
+    # 10.0 to 13.75 dB is 0.75 dB inside at the top, 3.0 at the bottom
+    assert span(linear_gains(10.0, 0.25))["inside_db"] == pytest.approx(0.75)
+    # 12.5 to 16.25 dB is 0.5 dB inside at the bottom
+    assert span(linear_gains(12.5, 0.25))["inside_db"] == pytest.approx(0.5)
+
+
+def test_span_missing_the_target_is_negative():
+    assert span(linear_gains(13.5, 0.1))["inside_db"] == pytest.approx(-0.5)
+
+
+def test_span_finds_the_largest_and_a_falling_step():
+    # code 1 at 11.6 dB: a 0.6 dB step up, then 0.1 dB down to code 2
+    gains = linear_gains(11.0, 0.25)
+    gains[1] = 11.6
+    report = span(gains)
+    assert report["largest_step_db"] == pytest.approx(0.6)
+    assert report["least_step_db"] == pytest.approx(-0.1)
+
+
+def test_span_needs_every_code():
+    gains = linear_gains(11.0, 0.25)
+    del gains[7]
+    with pytest.raises(TrimError):
+        span(gains)

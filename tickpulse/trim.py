@@ -36,3 +36,18 @@ def code_bits(code):
     if code not in CODES:
         raise TrimError(f"code {code} is outside 0 to 15")
     return tuple((code >> bit) & 1 for bit in (3, 2, 1, 0))
+
+
+def span(gains_db, target_db=TARGET_DB):
+    """How the 16 codes sit about the target.
+
+    inside_db is the target's distance inside the nearer end of the span
+    (negative where the span misses it), and the steps are between
+    neighbouring codes, the least one negative where the gain falls.
+    """
+    pick_code(gains_db, target_db)
+    ordered = [gains_db[code] for code in CODES]
+    steps = [high - low for low, high in zip(ordered, ordered[1:])]
+    return {"inside_db": min(target_db - ordered[0], ordered[-1] - target_db),
+            "largest_step_db": max(steps),
+            "least_step_db": min(steps)}
