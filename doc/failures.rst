@@ -182,3 +182,36 @@ The figures of each attempt are the worst corner of a whole sign-off run.
        the low band. One range switch across both sides removed the
        common-mode load and took K to 0.43 at ff_cold.
      - Not used.
+
+4 Operating-point check
+=======================
+
+The failures below were met while the operating-point check against a
+settled transient was added to the small-signal benches. Their figures come
+from ``signoff sim`` runs of the first-cut circuits on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Gain 6.47 dB at code 5 in the trim search of the s11 and stability
+       benches at tt, between 10.38 dB at code 4 and 10.77 dB at code 6
+     - op stopped at a point where M1 and M2 carried 6.93 and 11.36 mA on
+       their shared node. The currents of the kit's OSDI devices are not
+       part of ngspice's convergence test, so a point that breaks KCL
+       passed at the default reltol of 1e-3. The same cause gave the false
+       point at ff, 1.08 V, 85 C and low resistance (out_core 0.25 V
+       against 0.52 V from a ramp).
+     - reltol = 1e-4 in every run of the configuration, which reached the
+       settled state in both cases, and every small-signal bench compares
+       its op with a transient from the ramped supply at every code of the
+       search and at each state that it measures.
+   * - Supply current 31.6 mA in op against 39.1 mA at the end of the
+       settled transient in the S-parameter bench
+     - The output ports were DC-blocked by 1 uF, which with the 100 ohm
+       port charges over 100 us, far longer than the 4 us transient.
+     - 2 nF blocks, which charge within 200 ns and add 0.8 ohm of
+       reactance at 0.1 GHz.
