@@ -6,7 +6,12 @@ PYTHON  := .venv/bin/python
 CONFIG  := signoff/tickpulse.toml
 BENCHES := gain flatness range s11 noise current stability tran startup startup_loaded
 
-.PHONY: all venv gmid test typical corners plots signoff check clean
+CROSSINGS        := crossings/tickpulse.toml
+CROSSING_CORNERS := ff_hot_lowr ff_hot_highr ss_cold_highr tt_hot_low ss_hot_high
+CROSSING_BENCHES := gain flatness range s11 noise stability startup startup_loaded
+JOBS             ?= 4
+
+.PHONY: all venv gmid test typical corners plots crossings signoff check clean
 
 all: venv
 
@@ -38,6 +43,18 @@ plots: venv
 	-signoff sim $(CONFIG) flatness --samples 0
 	-signoff sim $(CONFIG) s11 --samples 0
 	$(PYTHON) tools/plots.py
+
+# Crossings outside CI: every bench once at each crossing corner, and the
+# highest code held at the slow hot corners. A missed row leaves its run, so
+# the table is written whatever failed.
+crossings: venv
+	rm -rf build/crossings && mkdir -p build/crossings
+	-( for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	       echo "$$bench $$corner"; done; done; \
+	   echo "gain_code15 ss_hot"; echo "gain_code15 ss_hot_rc" ) | \
+	   xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 \
+	       --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1'
+	$(PYTHON) tools/crossings.py
 
 # every configuration in signoff/, whole
 signoff: venv
