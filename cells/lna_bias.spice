@@ -88,8 +88,8 @@ xbleedcopy vbleed          vbias           vss             vss             sg13_
 xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=8u     l=0.26u  ng=4   $ four units of the core bleed (2 um, 0.26 um), I_rep/8 each
 
 * follower sink reference
-xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=36u    l=1u     ng=12  $ 2.4 units, 50 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=10u    l=0.13u  ng=2   $ gm/ID 15 from the table, its 5 um fingers copied 168 times per side
+xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=72u    l=1u     ng=24  $ 4.8 units, 94 uA at tt
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ VDS,sat 0.2 V, its 2 um fingers copied 61 times per side
 
 * cascode reference
 * At 1.08 V the vcas leg leaves saturation and vcas settles 70 to 120 mV

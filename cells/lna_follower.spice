@@ -11,37 +11,59 @@
 * instead of dividing the follower drive.
 *
 * Each follower sits in its own isolated p-well with its bulk on the source to
-* remove the body effect (about 0.5 dB). The well junction to the isolation
-* box is kept as an isolbox on the output.
+* remove the body effect (0.7 dB). The well junction to the isolation box is
+* kept as an isolbox on the output.
+*
+* A third of each sink is driven from the opposite output through a small
+* coupling cap, so it adds a negative conductance of about 14 mS (tt) to the
+* differential output and cancels most of the port's 10 mS a side. In common
+* mode the same devices add positive conductance. The follower gm (45 mS) keeps
+* the differential output conductance positive at every corner.
+*
+* The re-bias resistor is kept low, since its conductance at the gate holds the
+* input resistance positive with the boost on (the follower into a capacitive
+* load gives a negative one from 1 to 5 GHz).
 
 *==============================================================================
 * Positive side
 *==============================================================================
 
 * coupling and re-bias
-xccp   gate_ac_p  inp        cap_cmim    w=24u   l=24u   ; 0.86 pF, 1 dB of divider loss
-xcbp   inp        vss        cparasitic  c=86f           ; bottom plate, estimated wire load
-xrbp   vdd        gate_ac_p  vss  rhigh  w=0.5u  l=17u   ; 55 kohm, 53 ns with the cap
-xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=0.5u  ; 100 ohm keeps the input resistance positive
+xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.7 dB of divider loss at 141 fF of core load
+xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
+xrbp   vdd        gate_ac_p  vss  rhigh  w=0.5u  l=1u    ; about 3.6 kohm, 2.6 ns with the cap
+xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=1.25u ; stopper, input resistance positive to 20 GHz
 
-* follower and sink
-xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=100u  l=0.13u  ng=50   ; 49 uA/um, narrow to hold the output below 0.65 V at ff_cold
-xm3    outp  vsfn    vss   vss   sg13_lv_nmos  w=840u  l=0.13u  ng=168  ; 168 copies of the vsfn diode, 4.3 mA
-xisop  outp  vdd    vss   isolbox       w=16u   l=12u            ; isolation well, estimated 16 x 12 um
+* follower
+xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
+xisop  outp  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
+
+* sink and boost
+xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
+xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
+xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against 0.1 pF of boost gate
+xcxbp  outn       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
+xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
 
 *==============================================================================
 * Negative side
 *==============================================================================
 
 * coupling and re-bias
-xccn   gate_ac_n  inn        cap_cmim    w=24u   l=24u   ; 0.86 pF, 1 dB of divider loss
-xcbn   inn        vss        cparasitic  c=86f           ; bottom plate, estimated wire load
-xrbn   vdd        gate_ac_n  vss  rhigh  w=0.5u  l=17u   ; 55 kohm, 53 ns with the cap
-xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=0.5u  ; 100 ohm keeps the input resistance positive
+xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.7 dB of divider loss at 141 fF of core load
+xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
+xrbn   vdd        gate_ac_n  vss  rhigh  w=0.5u  l=1u    ; about 3.6 kohm, 2.6 ns with the cap
+xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=1.25u ; stopper, input resistance positive to 20 GHz
 
-* follower and sink
-xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=100u  l=0.13u  ng=50   ; 49 uA/um, narrow to hold the output below 0.65 V at ff_cold
-xm4    outn  vsfn    vss   vss   sg13_lv_nmos  w=840u  l=0.13u  ng=168  ; 168 copies of the vsfn diode, 4.3 mA
-xison  outn  vdd    vss   isolbox       w=16u   l=12u            ; isolation well, estimated 16 x 12 um
+* follower
+xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
+xison  outn  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
+
+* sink and boost
+xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
+xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
+xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against 0.1 pF of boost gate
+xcxbn  outp       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
+xrxn   vsfn       gate_x_n   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
 
 .ends lna_follower
