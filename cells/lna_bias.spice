@@ -66,7 +66,11 @@ xpassp0    pgate           trim0_bar       leg0            vdd             sg13_
 xoff0      leg0            trim0           vdd             vdd             sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
 * base and binary legs
-xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=240u   l=1u     ng=80  $ 16 units, keeps the first step at 0.31 dB of gain
+* The base finger count alone sets the span. A unit is 5 fingers, so code 15
+* over code 0 is (base_fingers + 75) / base_fingers: 1.94 at 80 fingers, 2.8
+* at 42 and 1.6 at 125. Every finger stays 3 um wide.
+.param base_fingers = 80
+xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w={3u*base_fingers}  l=1u  ng={base_fingers}  $ 16 units
 xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ 8 units
 xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=60u    l=1u     ng=20  $ 4 units
 xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=30u    l=1u     ng=10  $ 2 units
