@@ -20,9 +20,11 @@
 * mode the same devices add positive conductance. The follower gm (45 mS) keeps
 * the differential output conductance positive at every corner.
 *
-* The re-bias resistor is kept low, since its conductance at the gate holds the
-* input resistance positive with the boost on (the follower into a capacitive
-* load gives a negative one from 1 to 5 GHz).
+* With the boost on, the follower into its capacitive load shows a negative
+* input resistance from 1 to 5 GHz. The re-bias resistor is kept near 1 kohm so
+* that its conductance at the gate holds the input resistance positive. A
+* larger stopper does the same, but its noise lies in series with the gate and
+* 200 ohm cost 0.3 dB of NF.
 
 *==============================================================================
 * Positive side
@@ -31,8 +33,8 @@
 * coupling and re-bias
 xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.7 dB of divider loss at 141 fF of core load
 xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
-xrbp   vdd        gate_ac_p  vss  rhigh  w=0.5u  l=1u    ; about 3.6 kohm, 2.6 ns with the cap
-xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=1.25u ; stopper, input resistance positive to 20 GHz
+xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
+xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
 
 * follower
 xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
@@ -52,8 +54,8 @@ xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 n
 * coupling and re-bias
 xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.7 dB of divider loss at 141 fF of core load
 xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
-xrbn   vdd        gate_ac_n  vss  rhigh  w=0.5u  l=1u    ; about 3.6 kohm, 2.6 ns with the cap
-xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=1.25u ; stopper, input resistance positive to 20 GHz
+xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
+xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
 
 * follower
 xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
