@@ -11,14 +11,15 @@
 * instead of dividing the follower drive.
 *
 * Each follower sits in its own isolated p-well with its bulk on the source to
-* remove the body effect (0.7 dB). The well junction to the isolation box is
+* remove the body effect (0.85 dB). The well junction to the isolation box is
 * kept as an isolbox on the output.
 *
-* A third of each sink is driven from the opposite output through a small
-* coupling cap, so it adds a negative conductance of about 14 mS (tt) to the
-* differential output and cancels most of the port's 10 mS a side. In common
-* mode the same devices add positive conductance. The follower gm (45 mS) keeps
-* the differential output conductance positive at every corner.
+* Part of each sink (the boost) is driven from the opposite output through a
+* small coupling cap. It adds about -16 mS (tt) to the differential output
+* conductance and cancels the port's 10 mS and the device gds, which is worth
+* 2.1 dB. In common mode the same devices add positive conductance. The
+* follower gm (42 mS at tt, 29 mS at ss_hot_rc) keeps the differential output
+* conductance positive at every corner.
 *
 * With the boost on, the follower into its capacitive load shows a negative
 * input resistance from 1 to 5 GHz. The re-bias resistor is kept near 1 kohm so
@@ -31,7 +32,7 @@
 *==============================================================================
 
 * coupling and re-bias
-xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.7 dB of divider loss at 141 fF of core load
+xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
 xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
 xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
 xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
@@ -43,7 +44,7 @@ xisop  outp  vdd    vss   isolbox       w=16u   l=13u            ; isolation wel
 * sink and boost
 xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
 xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
-xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against 0.1 pF of boost gate
+xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
 xcxbp  outn       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
 
@@ -52,7 +53,7 @@ xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 n
 *==============================================================================
 
 * coupling and re-bias
-xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.7 dB of divider loss at 141 fF of core load
+xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
 xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
 xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
 xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
@@ -64,7 +65,7 @@ xison  outn  vdd    vss   isolbox       w=16u   l=13u            ; isolation wel
 * sink and boost
 xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
 xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
-xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against 0.1 pF of boost gate
+xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
 xcxbn  outp       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxn   vsfn       gate_x_n   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
 
