@@ -93,7 +93,7 @@ xbleed     vbleed          vbleed          vdd             vdd             sg13_
 
 * follower sink reference
 xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=72u    l=1u     ng=24  $ 4.8 units, 94 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ VDS,sat 0.2 V, its 2 um fingers copied 61 times per side
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ VDS,sat 0.2 V, 2 um fingers copied 61 times per side, matches like 10 um at gm/ID 15
 
 * cascode reference
 * At 1.08 V the vcas leg leaves saturation and vcas settles 70 to 120 mV
