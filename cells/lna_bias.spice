@@ -66,7 +66,11 @@ xpassp0    pgate           trim0_bar       leg0            vdd             sg13_
 xoff0      leg0            trim0           vdd             vdd             sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
 * base and binary legs
-xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=240u   l=1u     ng=80  $ 16 units, keeps the first step at 0.31 dB of gain
+* The base finger count alone sets the span. A unit is 5 fingers, so code 15
+* over code 0 is (base_fingers + 75) / base_fingers: 1.94 at 80 fingers, 2.8
+* at 42 and 1.6 at 125. Every finger stays 3 um wide.
+.param base_fingers = 80
+xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w={3u*base_fingers}  l=1u  ng={base_fingers}  $ 16 units
 xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ 8 units
 xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=60u    l=1u     ng=20  $ 4 units
 xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=30u    l=1u     ng=10  $ 2 units
@@ -88,8 +92,8 @@ xbleedcopy vbleed          vbias           vss             vss             sg13_
 xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=8u     l=0.26u  ng=4   $ four units of the core bleed (2 um, 0.26 um), I_rep/8 each
 
 * follower sink reference
-xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=36u    l=1u     ng=12  $ 2.4 units, 50 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=10u    l=0.13u  ng=2   $ gm/ID 15 from the table, its 5 um fingers copied 168 times per side
+xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=72u    l=1u     ng=24  $ 4.8 units, 94 uA at tt
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ VDS,sat 0.2 V, 2 um fingers copied 61 times per side, matches like 10 um at gm/ID 15
 
 * cascode reference
 * At 1.08 V the vcas leg leaves saturation and vcas settles 70 to 120 mV

@@ -11,37 +11,62 @@
 * instead of dividing the follower drive.
 *
 * Each follower sits in its own isolated p-well with its bulk on the source to
-* remove the body effect (about 0.5 dB). The well junction to the isolation
-* box is kept as an isolbox on the output.
+* remove the body effect (0.85 dB). The well junction to the isolation box is
+* kept as an isolbox on the output.
+*
+* Part of each sink (the boost) is driven from the opposite output through a
+* small coupling cap. It adds about -16 mS (tt) to the differential output
+* conductance and cancels the port's 10 mS and the device gds, which is worth
+* 2.1 dB. In common mode the same devices add positive conductance. The
+* follower gm (42 mS at tt, 29 mS at ss_hot_rc) keeps the differential output
+* conductance positive at every corner.
+*
+* With the boost on, the follower into its capacitive load shows a negative
+* input resistance from 1 to 5 GHz. The re-bias resistor is kept near 1 kohm so
+* that its conductance at the gate holds the input resistance positive. A
+* larger stopper does the same, but its noise lies in series with the gate and
+* 200 ohm cost 0.3 dB of NF.
 
 *==============================================================================
 * Positive side
 *==============================================================================
 
 * coupling and re-bias
-xccp   gate_ac_p  inp        cap_cmim    w=24u   l=24u   ; 0.86 pF, 1 dB of divider loss
-xcbp   inp        vss        cparasitic  c=86f           ; bottom plate, estimated wire load
-xrbp   vdd        gate_ac_p  vss  rhigh  w=0.5u  l=17u   ; 55 kohm, 53 ns with the cap
-xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=0.5u  ; 100 ohm keeps the input resistance positive
+xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
+xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
+xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
+xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
 
-* follower and sink
-xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=100u  l=0.13u  ng=50   ; 49 uA/um, narrow to hold the output below 0.65 V at ff_cold
-xm3    outp  vsfn    vss   vss   sg13_lv_nmos  w=840u  l=0.13u  ng=168  ; 168 copies of the vsfn diode, 4.3 mA
-xisop  outp  vdd    vss   isolbox       w=16u   l=12u            ; isolation well, estimated 16 x 12 um
+* follower
+xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
+xisop  outp  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
+
+* sink and boost
+xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
+xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
+xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
+xcxbp  outn       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
+xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
 
 *==============================================================================
 * Negative side
 *==============================================================================
 
 * coupling and re-bias
-xccn   gate_ac_n  inn        cap_cmim    w=24u   l=24u   ; 0.86 pF, 1 dB of divider loss
-xcbn   inn        vss        cparasitic  c=86f           ; bottom plate, estimated wire load
-xrbn   vdd        gate_ac_n  vss  rhigh  w=0.5u  l=17u   ; 55 kohm, 53 ns with the cap
-xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=0.5u  ; 100 ohm keeps the input resistance positive
+xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
+xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
+xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
+xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
 
-* follower and sink
-xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=100u  l=0.13u  ng=50   ; 49 uA/um, narrow to hold the output below 0.65 V at ff_cold
-xm4    outn  vsfn    vss   vss   sg13_lv_nmos  w=840u  l=0.13u  ng=168  ; 168 copies of the vsfn diode, 4.3 mA
-xison  outn  vdd    vss   isolbox       w=16u   l=12u            ; isolation well, estimated 16 x 12 um
+* follower
+xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
+xison  outn  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
+
+* sink and boost
+xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
+xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
+xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
+xcxbn  outp       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
+xrxn   vsfn       gate_x_n   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
 
 .ends lna_follower
