@@ -6,9 +6,9 @@ PYTHON  := .venv/bin/python
 CONFIG  := signoff/tickpulse.toml
 BENCHES := gain flatness range s11 noise current stability tran startup startup_loaded
 
-.PHONY: all venv gmid test typical corners plots signoff check clean
+.PHONY: all venv gmid layout picture test typical corners plots signoff check clean
 
-all: venv
+all: venv layout
 
 venv: .venv/.installed
 
@@ -20,6 +20,19 @@ venv: .venv/.installed
 # gm/ID table, committed beside its generator
 gmid: venv
 	$(PYTHON) tools/gmid.py
+
+# drawn core from its netlist, with the kit's PCells
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py layout/pcells.py cells/lna_core.spice
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON) layout/lna_core.py
+
+picture: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/render.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=900 -r layout/render.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests

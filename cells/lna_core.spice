@@ -11,8 +11,6 @@
 * C1 1.35 pF, tuned with Lg for the match, bottom plate on the pad side
 xc1p    gatep     inp       cap_cmim                w=30u     l=30u
 xc1n    gaten     inn       cap_cmim                w=30u     l=30u
-xcp1p   inp       vss       cparasitic              c=135f
-xcp1n   inn       vss       cparasitic              c=135f
 
 * About 3.6 kohm from each input to vss damps the loop below 0.5 GHz, where
 * C1 and Cf leave the input nearly lossless and Rollett K fell to 0.33.
@@ -66,8 +64,6 @@ xrfp    outp      feedp     vss       rppd          w=2u      l=3.3u
 xrfn    outn      feedn     vss       rppd          w=2u      l=3.3u
 xcfp    gatep     feedp     cap_cmim                w=20.2u   l=20.2u
 xcfn    gaten     feedn     cap_cmim                w=20.2u   l=20.2u
-xcpfp   feedp     vss       cparasitic              c=61f
-xcpfn   feedn     vss       cparasitic              c=61f
 
 * ----------------------------------------------------------------------------
 * Low-range load branch
@@ -78,8 +74,6 @@ xrllp   outp      loadtopp  vss       rsil          w=4u      l=6.4u
 xrlln   outn      loadtopn  vss       rsil          w=4u      l=6.4u
 xclp    loadtopp  loadswp   cap_cmim                w=26u     l=26u
 xcln    loadtopn  loadswn   cap_cmim                w=26u     l=26u
-xcplp   loadswp   vss       cparasitic              c=101f
-xcpln   loadswn   vss       cparasitic              c=101f
 
 * Switch 128 um for Ron near a third of the branch at ss_hot (6.8 ohm)
 xmslp   loadswp   rangeon   vss       vss           sg13_lv_nmos  w=128u  l=0.13u  ng=32
@@ -100,10 +94,6 @@ xmsfp   fbswp     rangeon   fbbotp    vss           sg13_lv_nmos  w=16u   l=0.13
 xmsfn   fbswn     rangeon   fbbotn    vss           sg13_lv_nmos  w=16u   l=0.13u  ng=4
 xcfbp   feedp     fbbotp    cap_cmim                w=18u     l=18u
 xcfbn   feedn     fbbotn    cap_cmim                w=18u     l=18u
-xcpfap  fbswp     vss       cparasitic              c=49f
-xcpfan  fbswn     vss       cparasitic              c=49f
-xcpfbp  fbbotp    vss       cparasitic              c=49f
-xcpfbn  fbbotn    vss       cparasitic              c=49f
 
 * Both channel ends sit at vss, so the switch gets the full supply as drive
 xrhfap  fbswp     vss       vss       rhigh         w=0.5u    l=20u
