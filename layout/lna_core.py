@@ -765,11 +765,11 @@ class Floorplan:
         self.pcells.build()
 
     # -------------------------------------------------------------------------
-    def single_block(self, frame, device, bus_height=2.0, bus_top="Metal2", flip=False):
+    def single_block(self, frame, device, bus_height=2.0, bus_top="Metal2", flip=False, own_tie=True):
         """One transistor in one row on its own source bus; pins go to the router."""
         drain, gate, source, bulk = device.nodes
         tie = None
-        if source == bulk:
+        if source == bulk and own_tie:
             tie = "p" if device.kind == "sg13_lv_nmos" else "n"
         row = Row([Unit(self.cell[device.name], drain, gate)])
         block = frame.sub(0.0, 0.0, 1, -1) if flip else frame
@@ -781,7 +781,7 @@ class Floorplan:
         height = bus_height / 2 + STRIP_DROP + row.finger + DRAIN_RISE + DRAIN_BUS
         if device.kind == "sg13_lv_pmos":
             block.rect("NWell", (-0.6, -bus_height / 2, width + 0.6, bus_height / 2 + STRIP_DROP + row.finger + 0.31))
-        if tie is None:
+        if tie is None and own_tie:
             strip = self.pcells.cells[self.tie_cell(width)]
             base = -bus_height / 2 - 1.6
             block.place(strip, 0.0, base)
@@ -859,26 +859,23 @@ class Floorplan:
             self.draw_side(world.sub(0.0, 0.0, mirror, 1), side, width1 / 2 + 1.0 + spine, spine)
 
         # ---------------------------------------------------------------------
-        # Range buffer and vcas decoupling under the pair
+        # vcas decoupling under the pair, range buffer beside the ring
         # ---------------------------------------------------------------------
-        buffer = [self.one(n) for n in ("xmbn1", "xmbp1", "xmbn2", "xmbp2")]
         floor = min(-self.m1_top, min(e[1] for e in self.side_extent.values())) - 4.0
-        widths = []
-        for device in buffer:
-            finger, _, _ = mos_units(device, 1)
-            widths.append(unit_geometry(pcells, self.cell[device.name])[0][2])
+        ccas = self.one("xccas")
+        origin = (-ccas.um("w") / 2, floor - 0.6 - ccas.um("l"))
+        cap_body(world.sub(*origin), pcells, router, ccas, self.cell[ccas.name])
+
+        # The buffer's NMOS carry no tie of their own, so the bottom strip of
+        # the ring is their only substrate tie within 20 um.
+        buffer = [self.one(n) for n in ("xmbn1", "xmbp1", "xmbn2", "xmbp2")]
+        widths = [unit_geometry(pcells, self.cell[device.name])[0][2] for device in buffer]
         total = sum(widths) + 4.0 * (len(widths) - 1)
         x = -total / 2
-        lowest = floor
+        top = origin[1] - 0.6 - 3.0
         for device, width in zip(buffer, widths):
-            _, height, _ = self.single_block(world.sub(x, floor - 1.0), device, flip=True)
-            lowest = min(lowest, floor - 1.0 - height)
+            self.single_block(world.sub(x, top), device, flip=True, own_tie=device.kind != "sg13_lv_nmos")
             x += width + 4.0
-        ccas = self.one("xccas")
-        size = ccas.um("l")
-        origin = (-ccas.um("w") / 2, lowest - 4.0 - size)
-        cap_body(world.sub(*origin), pcells, router, ccas, self.cell[ccas.name])
-        self.bottom = origin[1] - 0.6
 
     # -------------------------------------------------------------------------
     def draw_side(self, side_frame, side, inner, spine):
@@ -1030,7 +1027,9 @@ class Floorplan:
         for name, start, stop, fixed, horizontal in (("bottom", x0, x1, y0, True), ("top", x0, x1, y1 - 1.0, True),
                                                      ("left", y0 + 1.0, y1 - 1.0, x0, False),
                                                      ("right", y0 + 1.0, y1 - 1.0, x1 - 1.0, False)):
-            count = math.ceil((stop - start) / RING_SEGMENT)
+            # an odd count puts one whole strip under the range buffer on the centre line
+            count = max(1, math.floor((stop - start) / RING_SEGMENT))
+            count -= 1 if count % 2 == 0 else 0
             step = snap((stop - start) / count, 0.01)
             for index in range(count):
                 begin = start + index * step
@@ -1055,7 +1054,7 @@ class Floorplan:
             for joint in (begin, begin + length):
                 world.rect("Metal1", (fixed + 0.08, joint - 0.3, fixed + 0.92, joint + 0.3), "vss")
             centre = (fixed + 0.5, begin + length / 2)
-        if name in ("bottom_1", "top_1", "left_1", "right_1"):
+        if name in ("bottom_0", "top_0", "left_0", "right_0"):
             x, y = centre
             world.rect("Via1", (x - 0.095, y - 0.095, x + 0.095, y + 0.095))
             pad = world.rect("Metal2", (x - 0.5, y - 0.5, x + 0.5, y + 0.5), "vss")
@@ -1076,7 +1075,12 @@ class Floorplan:
 
 
 def main():
-    devices = assign_roles(read_netlist(NETLIST))
+    global OUTPUT
+    arguments = sys.argv[1:]
+    netlist = arguments[0] if arguments else NETLIST
+    if len(arguments) > 1:
+        OUTPUT = os.path.abspath(arguments[1])
+    devices = assign_roles(read_netlist(netlist))
     plan = Floorplan(devices)
     plan.request_all()
     plan.draw()
@@ -1086,6 +1090,7 @@ def main():
     library = gdstk.Library("lna_core", unit=1e-6, precision=5e-9)
     library.add(plan.drawing.top, *plan.drawing.top.dependencies(True))
     os.makedirs(BUILD, exist_ok=True)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     library.write_gds(OUTPUT)
 
     (x0, y0), (x1, y1) = plan.drawing.top.bounding_box()
