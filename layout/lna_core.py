@@ -527,7 +527,7 @@ class Router:
 # -----------------------------------------------------------------------------
 UNIT_GAP = 1.0
 STRIP_DROP = 0.4            # source strips down to the source bus
-DRAIN_RISE = 0.75           # drain strips up to the drain bus
+DRAIN_RISE = 1.4            # drain bus Metal1 clear of the gate rail above it
 DRAIN_BUS = 2.0
 DRAIN_M2 = 1.75             # 0.6 um from the gate rail, as the drain bus may join a wide strap
 BUS_TIE_ENCLOSURE = 0.18
@@ -828,8 +828,11 @@ class Floorplan:
         band0 = finger1 + DRAIN_RISE + DRAIN_BUS + 0.6
         band1 = band0 + band + 0.8
         spine = band
-        nets = {a.drain: (band0, -1), b.drain: (band1, +1)}
-        for row in rows:
+        # Each drain takes the inner band in one row and the outer band in the
+        # other, so both halves see the same band length and crossings.
+        plans = [{a.drain: (band0, -1), b.drain: (band1, +1)},
+                 {a.drain: (band1, -1), b.drain: (band0, +1)}]
+        for row, nets in zip(rows, plans):
             for net, (low, side) in nets.items():
                 spans = [s for s, u in zip(row.spans, row.units) if u.drain == net]
                 if side < 0:
@@ -847,8 +850,9 @@ class Floorplan:
                 if not unit_.dummy:
                     router.add(Pin(unit_.gate, "Metal2", rail, "m1." + unit_.gate))
         top_y = bus1 / 2 + STRIP_DROP + band1 + band
-        block1.rect("Metal3", (-1.0 - spine, -top_y, -1.0, top_y), a.drain)
-        block1.rect("Metal3", (width1 + 1.0, -top_y, width1 + 1.0 + spine, top_y), b.drain)
+        inner_y = bus1 / 2 + STRIP_DROP + band0 + band
+        block1.rect("Metal3", (-1.0 - spine, -top_y, -1.0, inner_y), a.drain)
+        block1.rect("Metal3", (width1 + 1.0, -inner_y, width1 + 1.0 + spine, top_y), b.drain)
         self.m1_top = top_y
 
         # ---------------------------------------------------------------------
