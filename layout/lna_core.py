@@ -826,7 +826,7 @@ class Floorplan:
         finger1 = rows[0].finger
         band = max(2.0, 10.0 * WIDTH_PER_MA / 2)
         band0 = finger1 + DRAIN_RISE + DRAIN_BUS + 0.6
-        band1 = band0 + band + 0.8
+        band1 = band0 + band + 2.0
         spine = band
         # Each drain takes the inner band in one row and the outer band in the
         # other, so both halves see the same band length and crossings.
@@ -844,7 +844,14 @@ class Floorplan:
                 if unit_.dummy:
                     continue
                 low, _ = nets[unit_.drain]
-                row.frame.rect("Metal2", (x0, finger1 + DRAIN_M2, x1, low + band), unit_.drain)
+                if low == band1:
+                    # narrow neck under the other drain's band, to keep the halves' coupling down
+                    centre = (x0 + x1) / 2
+                    row.frame.rect("Metal2", (x0, finger1 + DRAIN_M2, x1, band0 - 0.4), unit_.drain)
+                    row.frame.rect("Metal2", (centre - 1.0, band0 - 0.4, centre + 1.0, band1 + 0.4), unit_.drain)
+                    row.frame.rect("Metal2", (x0, band1 - 0.4, x1, low + band), unit_.drain)
+                else:
+                    row.frame.rect("Metal2", (x0, finger1 + DRAIN_M2, x1, low + band), unit_.drain)
                 via_array(row.frame, "Via2", (x0 + 0.06, low + 0.06, x1 - 0.06, low + band - 0.06))
             for rail, unit_ in zip(row.gates, row.units):
                 if not unit_.dummy:
