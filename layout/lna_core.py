@@ -362,7 +362,6 @@ class Router:
     def __init__(self, drawing):
         self.drawing = drawing
         self.pins = {}
-        self.order = []
 
     def add(self, pin):
         self.pins.setdefault(pin.net, []).append(pin)
@@ -644,7 +643,7 @@ def draw_rows(frame, pcells, rows, bus_height, source_net, tie, bus_top="Metal2"
     return width, frame.box(bus)
 
 
-def mos_units(device, pieces, drain=None, gate=None):
+def mos_units(device, pieces):
     """Split a transistor into equal PCell units, finger width from w/ng."""
     width, length, fingers = device.um("w"), device.um("l"), int(device.params.get("ng", "1"))
     finger = width / fingers
@@ -797,7 +796,6 @@ class Floorplan:
     def draw(self):
         drawing, router, pcells = self.drawing, self.router, self.pcells
         world = Frame(drawing)
-        self.tie_pins = []
 
         # ---------------------------------------------------------------------
         # Input pair in common centroid
