@@ -757,9 +757,18 @@ class Floorplan:
                 self.cell[device.name] = self.capacitor(device)
             elif device.kind.startswith("sg13_lv") and device.role != "input_pair":
                 self.cell[device.name] = self.transistor(device)[0]
-        m1 = self.one("xm1", "p")
-        finger, length, each = mos_units(m1, 4)
-        self.cell["m1_unit"] = mos_cell(self.pcells, m1.kind, finger, length, each)
+        m1, partner = self.one("xm1", "p"), self.one("xm1", "n")
+        if m1.params != partner.params:
+            fail(f"{m1.name} and {partner.name} differ in size, which the common centroid cannot hold")
+        fingers = int(m1.params.get("ng", "1"))
+        if fingers % 2 or fingers < 4:
+            fail(f"{m1.name}: {fingers} fingers do not split into four units in common centroid")
+        finger, length, _ = mos_units(m1, 1)
+        # units in the outer places of one row take the odd pair of fingers
+        inner = fingers // 4
+        outer = (fingers - 2 * inner) // 2
+        self.cell["m1_outer"] = mos_cell(self.pcells, m1.kind, finger, length, outer)
+        self.cell["m1_inner"] = mos_cell(self.pcells, m1.kind, finger, length, inner)
         self.cell["m1_dummy"] = mos_cell(self.pcells, m1.kind, finger, length, 2)
         self.pcells.build()
 
@@ -804,15 +813,18 @@ class Floorplan:
         for device in (m1p, m1n):
             if device.nodes[2] != "vss" or device.nodes[3] != "vss":
                 fail(f"{device.name}: the common-centroid block needs source and bulk on vss")
-        unit, dummy = self.cell["m1_unit"], self.cell["m1_dummy"]
-        a = Unit(unit, m1p.nodes[0], m1p.nodes[1])
-        b = Unit(unit, m1n.nodes[0], m1n.nodes[1])
+        outer, inner, dummy = self.cell["m1_outer"], self.cell["m1_inner"], self.cell["m1_dummy"]
+        a = Unit(outer, m1p.nodes[0], m1p.nodes[1])
+        a_inner = Unit(inner, m1p.nodes[0], m1p.nodes[1])
+        b = Unit(outer, m1n.nodes[0], m1n.nodes[1])
+        b_inner = Unit(inner, m1n.nodes[0], m1n.nodes[1])
         d = Unit(dummy, "vss", "vss", True)
-        rows = [Row([d, a, b, b, a, d]), Row([d, b, a, a, b, d])]
-        unit_width = unit_geometry(pcells, unit)[0][2]
+        rows = [Row([d, a, b_inner, b_inner, a, d]), Row([d, b, a_inner, a_inner, b, d])]
+        outer_width = unit_geometry(pcells, outer)[0][2]
+        inner_width = unit_geometry(pcells, inner)[0][2]
         dummy_width = unit_geometry(pcells, dummy)[0][2]
-        width1 = 2 * dummy_width + 4 * unit_width + 5 * UNIT_GAP
-        reach1 = width1 / 2 - dummy_width - UNIT_GAP - unit_width / 2
+        width1 = 2 * dummy_width + 2 * outer_width + 2 * inner_width + 5 * UNIT_GAP
+        reach1 = width1 / 2 - dummy_width - UNIT_GAP - outer_width / 2
         source_stack = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
         bus1 = max(2.0, snap(reach1 * sheet_parallel(source_stack) / ROUTE_TARGET, 0.1))
         block1 = world.sub(-width1 / 2, 0.0)
