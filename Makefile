@@ -11,9 +11,9 @@ CROSSING_CORNERS := ff_hot_lowr ff_hot_highr ss_cold_highr tt_hot_low ss_hot_hig
 CROSSING_BENCHES := gain flatness range s11 noise stability startup startup_loaded
 JOBS             ?= 4
 
-.PHONY: all venv gmid test typical corners plots crossings signoff check clean
+.PHONY: all venv gmid layout picture test typical corners plots crossings signoff check clean
 
-all: venv
+all: venv layout
 
 venv: .venv/.installed
 
@@ -25,6 +25,19 @@ venv: .venv/.installed
 # gm/ID table, committed beside its generator
 gmid: venv
 	$(PYTHON) tools/gmid.py
+
+# drawn core from its netlist, with the kit's PCells
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py layout/pcells.py cells/lna_core.spice | .venv/.installed
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON) layout/lna_core.py
+
+picture: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/render.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=900 -r layout/render.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -57,7 +70,7 @@ crossings: venv
 	$(PYTHON) tools/crossings.py
 
 # every configuration in signoff/, whole
-signoff: venv
+signoff: venv layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; \
 	done
