@@ -126,3 +126,107 @@ each then run on the circuit.
        follower common mode. The tran bench sends its first pulse 1 us
        after the ramp ends.
      - startup_loaded, a row of the project's own configuration
+
+3 Review after the first cut
+============================
+
+The first cut was read as netlists and run at corners beyond the lock on the
+schematic, and the revised plan was then reviewed against the specification
+and the lock by hand calculation. Findings 10 to 13 were measured on the
+first cut, findings 14, 15 and 17 to 20 came from the review, and finding 16
+from both. The table gives each finding with the fix and the run or test
+that covers it. A run named here is a bench of ``signoff/tickpulse.toml``
+at the five locked corners unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 40 30 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - serious
+     - The highest gain over all 16 codes at 27 C and 1.2 V was 11.6 dB at
+       tt and 11.0 dB at ss and ff, so the picker sat at the ceiling. The
+       core gave 12.4 dB with M1 at gm/ID 7.0.
+     - M1 toward moderate inversion, with the core gain budgeted at
+       14.5 dB at 4 GHz and code 8.
+     - gain bench (search_low_db, search_mid_db, search_high_db,
+       mid_core_gain_db); gain_trimmed
+   * - 11
+     - serious
+     - At 1.08 V and 85 C the held code gave 7.8 to 9.0 dB at every
+       process. vcas sat 0.16 V below vdd, so M2 left saturation.
+     - A wide-swing vcas reference that tracks VGS2 + VDS1, and both
+       cascode margins held at 50 mV or more.
+     - headroom row on the gain bench (m1_margin_v, m2_margin_v,
+       vcas_below_vdd_v); gain_code15 of the crossings configuration
+   * - 12
+     - serious
+     - At ff, 1.08 V, 85 C and low resistance, op put out_core at 0.25 V
+       against 0.52 V from a ramp, and the gain bench read 0.9 dB.
+     - Every small-signal bench compares its op with a transient from the
+       ramped supply and fails beyond 5 mV or 1%.
+     - settled_*_mv and settled_*_ratio printed by gain, flatness, range,
+       s11, noise and stability; tests/test_bias.py
+   * - 13
+     - serious
+     - The follower lost 5.1 dB against a 2.7 dB budget, with an 840 um
+       sink whose drain junction loaded the output.
+     - The sink runs at a VDS,sat near 0.2 V, with a 3.5 dB loss budget.
+     - follower_loss row on the gain bench
+   * - 14
+     - serious
+     - The legs add to a base, so code 8 sits above the middle of the span
+       in dB, and 13 dB could not lie 1 dB inside both ends.
+     - First step at most 0.5 dB, 13 dB at least 1 dB inside both ends at
+       every process, the code that tt picks between 4 and 9.
+     - trim rows on the gain bench (search_inside_db,
+       search_largest_step_db, search_least_step_db, code)
+   * - 15
+     - serious
+     - A wider M2, the bleed and a larger follower take out_core to 0.68
+       to 0.75 pF and cost 0.7 to 1.1 dB.
+     - out_core at most 0.65 pF, with M2 drawn with shared drains and a
+       short bleed.
+     - flatness at ss_hot_rc; core_tilt of ``signoff/lna_core.toml`` on
+       the extraction
+   * - 16
+     - serious
+     - With gm x RL held, the resistor corner sets the load pole and m. At
+       ss, 1.08 V, 85 C with high R and C the first cut gave 1.87 dB of
+       ripple and 7.8 dB of gain, and ff_cold with low R and C gave K 1.65.
+     - The corners ss_hot_rc (high R and C) and ff_cold (low R and C) were
+       added to the lock.
+     - every row at the five corners
+   * - 17
+     - minor
+     - Switch on-resistance moves 2.8 times over the corners, so a switch
+       at a third of its branch moves the range step by about 1.5 dB.
+     - Each switch at most a fifth of its branch at ss_hot, with the step
+       mainly in the feedback branch.
+     - range_step at the five corners
+   * - 18
+     - minor
+     - Extraction is capacitance only, so route resistance in M1's source
+       would go unseen.
+     - The layout script prints the M1 source, out_core and supply route
+       resistances, each under 0.1 ohm.
+     - printed by ``layout/lna_core.py``
+   * - 19
+     - minor
+     - An M1 unit moved off the centroid changes no row, so it cannot serve
+       as the layout fault.
+     - The layout fault leaves out the only substrate tie strip within
+       20 um of some N+.
+     - the layout fault on latchup_rule
+   * - 20
+     - minor
+     - rsil rises 18% by 85 C, so holding gm x R lowers gm by about 15%
+       and moves the current only a few percent.
+     - The temperature law in the plan was corrected, and gm x RL is
+       printed.
+     - gain bench (gm_rl)

@@ -146,9 +146,40 @@ def spacing_violations(layout):
 # Report
 # =============================================================================
 
-def measure(path, top=None):
+def subcircuit_ports(netlist, cell):
+    """Ports of .subckt cell in a SPICE netlist, continuation lines joined."""
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise RulesError(f"no netlist at {path}")
+    words = " ".join(line[1:] if line.startswith("+") else "\n" + line
+                     for line in path.read_text().splitlines()).split("\n")
+    for line in words:
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
+            return [token for token in tokens[2:] if "=" not in token]
+    raise RulesError(f"no subcircuit {cell} in {path}")
+
+
+def port_labels(layout, ports):
+    """Every port of the netlist's cell must be labelled in the top cell, so
+    the figures belong to the layout of that circuit."""
+    labels = set()
+    for index in layout.layout.layer_indexes():
+        for shape in layout.top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise RulesError(f"ports not labelled in {layout.top.name}: {', '.join(missing)}")
+    return len(ports)
+
+
+def measure(path, top=None, netlist=None):
     layout = Layout(path, top)
-    figures = latchup_violations(layout)
+    figures = {}
+    if netlist is not None:
+        figures["ports_labelled"] = port_labels(layout, subcircuit_ports(netlist, layout.top.name))
+    figures.update(latchup_violations(layout))
     per_layer = spacing_violations(layout)
     figures["wide_space_violations"] = sum(per_layer.values())
     for name, count in per_layer.items():
@@ -161,9 +192,11 @@ def main():
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, where the file has several")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the top cell's name "
+                                          "must have every port labelled")
     args = parser.parse_args()
     try:
-        figures = measure(args.gds, args.top)
+        figures = measure(args.gds, args.top, args.netlist)
     except RulesError as error:
         sys.exit(f"rules: {error}")
     for name, value in figures.items():

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "layout"))
 
-from rules import Layout, RulesError, latchup_violations, measure, spacing_violations  # noqa: E402
+from rules import (Layout, RulesError, latchup_violations, measure,  # noqa: E402
+                   spacing_violations)
 
 LAYER = {"activ": (1, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "nbulay": (32, 0),
          "Metal1": (8, 0), "Metal2": (10, 0), "TopMetal2": (134, 0)}
@@ -27,10 +28,12 @@ def tie(x0, y0, contact=True):
     return shapes
 
 
-def write(tmp_path, shapes, name="case"):
+def write(tmp_path, shapes, name="case", labels=()):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
     cell.add(*shapes)
+    for index, text in enumerate(labels):
+        cell.add(gdstk.Label(text, (index, 0), layer=10, texttype=25))
     path = tmp_path / f"{name}.gds"
     library.write_gds(path)
     return path
@@ -164,3 +167,40 @@ def test_layout_without_activ_fails(tmp_path):
 def test_layout_without_metal_fails(tmp_path):
     with pytest.raises(RulesError, match="no metal"):
         measure(write(tmp_path, tie(0, 0)))
+
+
+# =============================================================================
+# Port labels against the netlist
+# =============================================================================
+
+NETLIST = """* core
+.subckt case inp outp
++ vdd vss
+xr inp outp vss rsil w=1u l=2u
+.ends case
+"""
+
+
+def labelled(tmp_path, labels):
+    shapes = tie(0, 0) + pair("Metal1", 0.5, 5.0, 0.3)
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(NETLIST)
+    return write(tmp_path, shapes, labels=labels), netlist
+
+
+def test_every_port_labelled(tmp_path):
+    gds, netlist = labelled(tmp_path, ["inp", "outp", "vdd", "vss"])
+    assert measure(gds, netlist=netlist)["ports_labelled"] == 4
+
+
+def test_unlabelled_port_fails(tmp_path):
+    gds, netlist = labelled(tmp_path, ["inp", "outp", "vdd"])
+    with pytest.raises(RulesError, match="vss"):
+        measure(gds, netlist=netlist)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    gds, netlist = labelled(tmp_path, ["inp", "outp", "vdd", "vss"])
+    netlist.write_text(NETLIST.replace("case", "other"))
+    with pytest.raises(RulesError, match="no subcircuit case"):
+        measure(gds, netlist=netlist)
