@@ -11,7 +11,7 @@ CROSSING_CORNERS := ff_hot_lowr ff_hot_highr ss_cold_highr tt_hot_low ss_hot_hig
 CROSSING_BENCHES := gain flatness range s11 noise stability startup startup_loaded
 JOBS             ?= 4
 
-.PHONY: all venv gmid layout picture test typical corners plots crossings signoff check clean
+.PHONY: all venv gmid layout lvs-kit picture test typical corners plots crossings signoff check clean
 
 all: venv layout
 
@@ -33,6 +33,11 @@ layout: build/layout/lna_core.gds
 
 build/layout/lna_core.gds: layout/lna_core.py layout/pcells.py cells/lna_core.spice | .venv/.installed
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON) layout/lna_core.py
+
+# Kit KLayout LVS of the drawn core, with the isolated wells checked by geometry.
+# It stands in for the sign-off LVS, which cannot read the isolbox.
+lvs-kit: layout
+	$(PYTHON) layout/lvs.py
 
 picture: doc/lna_core_layout.png
 
