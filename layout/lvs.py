@@ -1,15 +1,13 @@
 # =============================================================================
 # lvs.py  Kit KLayout LVS and isolbox check of lna_core
 # =============================================================================
-#
-# The isolbox instances and estimated wire loads are dropped from the
-# schematic copy, and the drawn isolated wells are checked here instead.
 
 import argparse
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -32,19 +30,35 @@ class LvsError(Exception):
 # -----------------------------------------------------------------------------
 # Schematic copy
 # -----------------------------------------------------------------------------
-# The kit reader turns an X line into a call of an empty subcircuit, so every
-# kit device is written with the element letter that the deck's reader expects.
+# The deck's reader takes an X line of a kit device for a call of an empty
+# subcircuit, and the comparison then finds no schematic lna_core. Every kit
+# device is therefore written with its element letter (M, R or C).
 ELEMENT = {"sg13_lv_nmos": ("M", 4), "sg13_lv_pmos": ("M", 4),
            "rhigh":        ("R", 3), "rppd":         ("R", 3), "rsil": ("R", 3),
            "cap_cmim":     ("C", 2)}
 
-# Dropped kinds, each with the reason written into the copy
+# Dropped kinds, with the reason written into the copy. The deck finds an
+# isolbox only by the PCell's "isolbox" text, which the layout script strips
+# with the other PCell texts, and it connects the NBuLay terminal to nothing,
+# so the ring could never match vdd even with the text kept.
 DROPPED = {
-    "isolbox":    ("the layout keeps no isolbox text mark, so the deck extracts "
-                   "no isolbox device (the wells are checked by geometry instead)"),
-    "cparasitic": "an estimated wire load, never drawn",
+    "isolbox":    "not extracted by the deck, checked by geometry instead",
+    "cparasitic": "estimated wire load, not drawn",
 }
 NODES_DROPPED = {"isolbox": 3, "cparasitic": 2}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number_um(device, key):
+    for word in device["params"]:
+        name, _, value = word.partition("=")
+        if name.lower() == key:
+            match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", value.lower())
+            if match is None:
+                raise LvsError(f"{device['name']}: cannot read {word}")
+            return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) * 1e6
+    raise LvsError(f"{device['name']}: no {key}")
 
 
 def logical_lines(text):
@@ -163,9 +177,9 @@ def run_kit(run_dir, options, timeout=TIMEOUT_S):
             os.killpg(process.pid, 9)
             process.wait()
             raise LvsError(f"run_lvs.py timed out after {timeout} s, see {log}")
-    outcome = [line.strip() for line in log.read_text().splitlines() if "| Outcome" in line]
+    outcome = re.findall(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|", log.read_text())
     databases = sorted(run_dir.glob("*.lvsdb"))
-    return process.returncode, outcome, databases, log
+    return process.returncode, outcome[-1] if outcome else "", databases, log
 
 
 # -----------------------------------------------------------------------------
@@ -282,6 +296,7 @@ def isolbox_check(lvs, gds, devices):
     nwell = drawn_region(layout, 31, 0)
     nbulay = drawn_region(layout, 32, 0)
     wells = (nbulay & (nwell.holes() - nwell)).merged()
+    well_list = list(wells.each())
     contacts = db.Region(layout.cell(TOP).begin_shapes_rec(layout.layer(6, 0)))
     cut_layer = layer_region(lvs, 6, 0)
 
@@ -302,20 +317,19 @@ def isolbox_check(lvs, gds, devices):
     boxes = [device for device in devices if device["model"] == "isolbox"]
     used = set()
     for box in boxes:
-        well_net, ring_net, substrate = (node.lower() for node in box["nodes"])
+        well_net, ring_net, _ = (node.lower() for node in box["nodes"])
         wanted = {device["name"] for device in devices
                   if ELEMENT.get(device["model"], ("",))[0] == "M" and device["nodes"][3].lower() == well_net}
-        found = [index for index, polygon in enumerate(wells.each())
+        found = [index for index, polygon in enumerate(well_list)
                  if any(name in wanted and db.Region(part).overlapping(db.Region(polygon)).count()
                         for name, parts in layout_devices for part in parts)]
         if len(found) != 1:
             failures.append(f"{box['name']}: {len(found)} drawn isolated wells hold {' '.join(sorted(wanted))}")
             continue
-        index = found[0]
-        if index in used:
+        if found[0] in used:
             failures.append(f"{box['name']}: its well is already taken by another isolbox")
-        used.add(index)
-        well = db.Region(list(wells.each())[index])
+        used.add(found[0])
+        well = db.Region(well_list[found[0]])
         held, partial = set(), set()
         for name, parts in layout_devices:
             inside = [part for part in parts if db.Region(part).overlapping(well).count()]
@@ -343,23 +357,9 @@ def isolbox_check(lvs, gds, devices):
         drawn = (outer.width() * dbu, outer.height() * dbu)
         listed = (number_um(box, "l"), number_um(box, "w"))
         rows.append((box["name"], well_net, probed, " ".join(sorted(held)), drawn, listed))
-    if len(boxes) != wells.count():
-        failures.append(f"{wells.count()} drawn isolated wells, {len(boxes)} isolboxes in the schematic")
+    if len(boxes) != len(well_list):
+        failures.append(f"{len(well_list)} drawn isolated wells, {len(boxes)} isolboxes in the schematic")
     return rows, failures
-
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def number_um(device, key):
-    for word in device["params"]:
-        name, _, value = word.partition("=")
-        if name.lower() == key:
-            match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", value.lower())
-            if match is None:
-                raise LvsError(f"{device['name']}: cannot read {word}")
-            return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) * 1e6
-    raise LvsError(f"{device['name']}: no {key}")
 
 
 def print_isolboxes(rows):
@@ -400,10 +400,10 @@ def main():
             names = " ".join(device["name"] for device in dropped if device["model"] == model)
             print(f"lvs.py: dropped {model} ({names}), {DROPPED[model]}")
 
-        # extraction, compared once against the copy
-        for old in (run_dir / "extract", run_dir / "compare"):
-            for stale in old.glob("*") if old.is_dir() else []:
-                stale.unlink()
+        # Extraction. The run compares as well, because only a compare run
+        # writes the flat, aligned netlist and a database with geometry.
+        for stale in (run_dir / "extract", run_dir / "compare"):
+            shutil.rmtree(stale, ignore_errors=True)
         code, outcome, databases, log = run_kit(run_dir / "extract",
                                                 [f"--layout={args.gds}", f"--netlist={copy}"])
         if code != 0 or len(databases) != 1:
@@ -429,8 +429,8 @@ def main():
         # keep the database alive while its cross-reference is read
         compared = read_lvsdb(databases[0])
         found = mismatches(compared.xref())
-        print(f"lvs.py: kit {outcome[-1].strip('| ').split('|')[-1].strip()}")
-        lvs_good = not found and "PASS" in outcome[-1]
+        print(f"lvs.py: kit {outcome}")
+        lvs_good = not found and outcome.startswith("Comparison mode: PASS")
         if found:
             print("lvs.py: mismatches")
             print_mismatches(found)
@@ -443,7 +443,7 @@ def main():
         print_isolboxes(rows)
         for failure in failures:
             print(f"lvs.py: {failure}")
-    except LvsError as error:
+    except (LvsError, RuntimeError, OSError) as error:
         print(f"lvs.py: FAIL {error}")
         return 1
 
