@@ -363,13 +363,12 @@ def isolbox_check(lvs, gds, devices):
 
 
 def print_isolboxes(rows):
-    print(f"  {'isolbox':<8} {'well':<8} {'ring':<6} {'holds':<8} {'drawn l x w um':<16} "
-          f"{'netlist l x w um':<17} {'drawn/netlist area'}")
+    print(f"  {'isolbox':<8} {'well':<8} {'ring':<6} {'holds':<10} {'drawn l x w um':<16} "
+          f"{'netlist l x w um':<17} area drawn/netlist um2")
     for name, well, ring, held, drawn, listed in rows:
-        ratio = drawn[0] * drawn[1] / (listed[0] * listed[1])
-        print(f"  {name:<8} {well:<8} {ring:<6} {held:<8} {drawn[0]:6.2f} x {drawn[1]:<7.2f} "
-              f"{listed[0]:6.2f} x {listed[1]:<8.2f} {drawn[0] * drawn[1]:.1f}/{listed[0] * listed[1]:.1f} um2 "
-              f"({ratio:.2f})")
+        area, listed_area = drawn[0] * drawn[1], listed[0] * listed[1]
+        print(f"  {name:<8} {well:<8} {ring:<6} {held:<10} {drawn[0]:6.2f} x {drawn[1]:<7.2f} "
+              f"{listed[0]:6.2f} x {listed[1]:<8.2f} {area:.1f}/{listed_area:.1f} ({area / listed_area:.2f})")
 
 
 # -----------------------------------------------------------------------------

@@ -75,7 +75,7 @@ The tests, which CI runs (pytest on the measurement code, then `signoff run sign
 
     make check
 
-Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical) and `make plots` (the datasheet curves, which are generated files).
+Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical) and `make plots` (the datasheet curves, which are generated files). `make lvs-kit` compares the drawn core with its schematic in the kit's KLayout LVS and checks the isolated wells of M2 by geometry, because the sign-off LVS cannot read the isolbox. It is not a sign-off row.
 
 ## 5 Contents
 
