@@ -8,11 +8,9 @@
 * Input coupling and gate bias
 * ----------------------------------------------------------------------------
 
-* C1 1.35 pF, tuned with Lg for the match, bottom plate on the pad side
-xc1p    gatep     inp       cap_cmim                w=30u     l=30u
-xc1n    gaten     inn       cap_cmim                w=30u     l=30u
-xcp1p   inp       vss       cparasitic              c=135f
-xcp1n   inn       vss       cparasitic              c=135f
+* C1 1.5 pF, tuned with Lg for the match, bottom plate on the pad side
+xc1p    gatep     inp       cap_cmim                w=32u     l=32u
+xc1n    gaten     inn       cap_cmim                w=32u     l=32u
 
 * About 3.6 kohm from each input to vss damps the loop below 0.5 GHz, where
 * C1 and Cf leave the input nearly lossless and Rollett K fell to 0.33.
@@ -27,19 +25,20 @@ xrbn    vbias     gaten     vss       rhigh         w=0.5u    l=10u
 * Cascode pair
 * ----------------------------------------------------------------------------
 
-* M1 8 mA at 42 uA/um, gm/ID 7.8 from the gm/ID table, 16x the replica width
-xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=192u  l=0.13u  ng=48
-xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=192u  l=0.13u  ng=48
+* M1 8.2 mA at code 8 (tt), 18 uA/um and gm/ID 10.7, 16x the replica
+xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=448u    l=0.13u  ng=112
+xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=448u    l=0.13u  ng=112
 
-* M2 is 1.5 times as wide as M1 and sits in an isolated p-well with its bulk
-* on the source. Both lower its VGS and keep M1 out of triode at 1.08 V, where
-* M1 VDS was 0.19 V at ss_hot with a 144 um M2 bulked on vss.
-xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=288u  l=0.13u  ng=64
-xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=288u  l=0.13u  ng=64
+* M2 in an isolated p-well with its bulk on the source. The even finger count
+* shares every drain. It is wider than the out_core budget alone would allow
+* because its VGS sets vcas, which must stay 0.15 V below vdd at ss_hot and
+* code 15 while M1 keeps 50 mV above VDS,sat.
+xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=416u    l=0.13u  ng=104
+xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=416u    l=0.13u  ng=104
 
-* isolation wells of M2, estimated at 20 x 16 um
-xiso2p  drainp    vdd       vss                     isolbox       w=20u     l=16u
-xiso2n  drainn    vdd       vss                     isolbox       w=20u     l=16u
+* isolation wells of M2, estimated at 26 x 18 um
+xiso2p  drainp    vdd       vss                     isolbox       w=26u     l=18u
+xiso2n  drainn    vdd       vss                     isolbox       w=26u     l=18u
 
 * vcas decoupling, bottom plate on vss
 xccas   vcas      vss       cap_cmim                w=52u     l=52u
@@ -48,42 +47,38 @@ xccas   vcas      vss       cap_cmim                w=52u     l=52u
 * Load and bleed
 * ----------------------------------------------------------------------------
 
-* RL 103 ohm, 4 um wide for 1 mA/um
-xrlp    outp      ldp       vss       rsil          w=4u      l=58u
-xrln    outn      ldn       vss       rsil          w=4u      l=58u
+* RL 86 ohm
+xrlp    outp      ldp       vss       rsil          w=4u      l=48u
+xrln    outn      ldn       vss       rsil          w=4u      l=48u
 
-* Bleed of 72 replica units (k x I_rep/8) carries about half of the M1
-* current, so out_core stays above 0.45 V at ss_hot with the wider M2.
-xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=144u  l=0.26u  ng=72
-xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=144u  l=0.26u  ng=72
+* The bleed is 18 units of the bias diode and carries 53% of the M1 current
+* at tt, 47% at ss_hot and code 15. At 0.13 um its output conductance took
+* 0.15 dB of core gain over 0.2 um, and a longer bleed adds out_core C.
+xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=144u    l=0.2u   ng=72
+xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=144u    l=0.2u   ng=72
 
 * ----------------------------------------------------------------------------
 * Shunt feedback
 * ----------------------------------------------------------------------------
 
-* Rf 461 ohm, Cf 0.61 pF, both tuned for flatness and S11
-xrfp    outp      feedp     vss       rppd          w=2u      l=3.3u
-xrfn    outn      feedn     vss       rppd          w=2u      l=3.3u
-xcfp    gatep     feedp     cap_cmim                w=20.2u   l=20.2u
-xcfn    gaten     feedn     cap_cmim                w=20.2u   l=20.2u
-xcpfp   feedp     vss       cparasitic              c=61f
-xcpfn   feedn     vss       cparasitic              c=61f
+* Rf 320 ohm, Cf 0.73 pF
+xrfp    outp      feedp     vss       rppd          w=2u      l=2.2u
+xrfn    outn      feedn     vss       rppd          w=2u      l=2.2u
+xcfp    gatep     feedp     cap_cmim                w=22u     l=22u
+xcfn    gaten     feedn     cap_cmim                w=22u     l=22u
 
 * ----------------------------------------------------------------------------
 * Low-range load branch
 * ----------------------------------------------------------------------------
 
-* RL_lo 13.4 ohm plus a 4.9 ohm switch, AC-coupled by 1 pF
-xrllp   outp      loadtopp  vss       rsil          w=4u      l=6.4u
-xrlln   outn      loadtopn  vss       rsil          w=4u      l=6.4u
-xclp    loadtopp  loadswp   cap_cmim                w=26u     l=26u
-xcln    loadtopn  loadswn   cap_cmim                w=26u     l=26u
-xcplp   loadswp   vss       cparasitic              c=101f
-xcpln   loadswn   vss       cparasitic              c=101f
+* RL_lo 41 ohm, switch 10 ohm at ss_hot, AC-coupled by 0.6 pF
+xrllp   outp      loadtopp  vss       rsil          w=4u      l=22u
+xrlln   outn      loadtopn  vss       rsil          w=4u      l=22u
+xclp    loadtopp  loadswp   cap_cmim                w=20u     l=20u
+xcln    loadtopn  loadswn   cap_cmim                w=20u     l=20u
 
-* Switch 128 um for Ron near a third of the branch at ss_hot (6.8 ohm)
-xmslp   loadswp   rangeon   vss       vss           sg13_lv_nmos  w=128u  l=0.13u  ng=32
-xmsln   loadswn   rangeon   vss       vss           sg13_lv_nmos  w=128u  l=0.13u  ng=32
+xmslp   loadswp   rangeon   vss       vss           sg13_lv_nmos  w=88u     l=0.13u  ng=22
+xmsln   loadswn   rangeon   vss       vss           sg13_lv_nmos  w=88u     l=0.13u  ng=22
 xrhlp   loadswp   vss       vss       rhigh         w=0.5u    l=20u
 xrhln   loadswn   vss       vss       rhigh         w=0.5u    l=20u
 
@@ -91,19 +86,15 @@ xrhln   loadswn   vss       vss       rhigh         w=0.5u    l=20u
 * Low-range feedback branch
 * ----------------------------------------------------------------------------
 
-* Rf_lo 177 ohm plus a 39 ohm switch, across Rf
-xrflp   outp      fbtopp    vss       rppd          w=2u      l=1.1u
-xrfln   outn      fbtopn    vss       rppd          w=2u      l=1.1u
-xcfap   fbtopp    fbswp     cap_cmim                w=18u     l=18u
-xcfan   fbtopn    fbswn     cap_cmim                w=18u     l=18u
-xmsfp   fbswp     rangeon   fbbotp    vss           sg13_lv_nmos  w=16u   l=0.13u  ng=4
-xmsfn   fbswn     rangeon   fbbotn    vss           sg13_lv_nmos  w=16u   l=0.13u  ng=4
-xcfbp   feedp     fbbotp    cap_cmim                w=18u     l=18u
-xcfbn   feedn     fbbotn    cap_cmim                w=18u     l=18u
-xcpfap  fbswp     vss       cparasitic              c=49f
-xcpfan  fbswn     vss       cparasitic              c=49f
-xcpfbp  fbbotp    vss       cparasitic              c=49f
-xcpfbn  fbbotn    vss       cparasitic              c=49f
+* Rf_lo 92 ohm across Rf, switch 20 ohm at ss_hot
+xrflp   outp      fbtopp    vss       rppd          w=3u      l=0.8u
+xrfln   outn      fbtopn    vss       rppd          w=3u      l=0.8u
+xcfap   fbtopp    fbswp     cap_cmim                w=22u     l=22u
+xcfan   fbtopn    fbswn     cap_cmim                w=22u     l=22u
+xmsfp   fbswp     rangeon   fbbotp    vss           sg13_lv_nmos  w=44u     l=0.13u  ng=11
+xmsfn   fbswn     rangeon   fbbotn    vss           sg13_lv_nmos  w=44u     l=0.13u  ng=11
+xcfbp   feedp     fbbotp    cap_cmim                w=22u     l=22u
+xcfbn   feedn     fbbotn    cap_cmim                w=22u     l=22u
 
 * Both channel ends sit at vss, so the switch gets the full supply as drive
 xrhfap  fbswp     vss       vss       rhigh         w=0.5u    l=20u
@@ -115,10 +106,26 @@ xrhfbn  fbbotn    vss       vss       rhigh         w=0.5u    l=20u
 * Range buffer
 * ----------------------------------------------------------------------------
 
-* Second stage drives about 0.4 pF of switch gates
-xmbn1   rangeb    range_lo  vss       vss           sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xmbp1   rangeb    range_lo  vdd       vdd           sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xmbn2   rangeon   rangeb    vss       vss           sg13_lv_nmos  w=4u    l=0.13u  ng=2
-xmbp2   rangeon   rangeb    vdd       vdd           sg13_lv_pmos  w=8u    l=0.13u  ng=4
+* second stage drives about 0.3 pF of switch gates
+xmbn1   rangeb    range_lo  vss       vss           sg13_lv_nmos  w=1u      l=0.13u  ng=1
+xmbp1   rangeb    range_lo  vdd       vdd           sg13_lv_pmos  w=2u      l=0.13u  ng=1
+xmbn2   rangeon   rangeb    vss       vss           sg13_lv_nmos  w=4u      l=0.13u  ng=2
+xmbp2   rangeon   rangeb    vdd       vdd           sg13_lv_pmos  w=8u      l=0.13u  ng=4
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* cap_cmim bottom plates at 10% of each cap, until the core is extracted
+xcp1p   inp       vss       cparasitic              c=154f
+xcp1n   inn       vss       cparasitic              c=154f
+xcpfp   feedp     vss       cparasitic              c=73f
+xcpfn   feedn     vss       cparasitic              c=73f
+xcplp   loadswp   vss       cparasitic              c=60f
+xcpln   loadswn   vss       cparasitic              c=60f
+xcpfap  fbswp     vss       cparasitic              c=73f
+xcpfan  fbswn     vss       cparasitic              c=73f
+xcpfbp  fbbotp    vss       cparasitic              c=73f
+xcpfbn  fbbotn    vss       cparasitic              c=73f
 
 .ends lna_core

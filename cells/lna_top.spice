@@ -29,13 +29,13 @@ xesdun   vdd rfin_n vss diodevdd_2kv
 xesddn   vdd rfin_n vss diodevss_2kv
 
 * gate inductors
-xlgp     rfin_p gate_p vss lna_inductor l=2.9n fsrf=25g csub=40f
-xlgn     rfin_n gate_n vss lna_inductor l=2.9n fsrf=25g csub=40f
+xlgp     rfin_p gate_p vss lna_inductor l=2.0n fsrf=25g csub=40f
+xlgn     rfin_n gate_n vss lna_inductor l=2.0n fsrf=25g csub=40f
 
 * core and load inductors
 xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
-xllp     load_p vdd vss lna_inductor l=4.0n fsrf=25g csub=40f
-xlln     load_n vdd vss lna_inductor l=4.0n fsrf=25g csub=40f
+xllp     load_p vdd vss lna_inductor l=4.5n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=4.5n fsrf=25g csub=40f
 
 * bias and followers
 xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
@@ -53,13 +53,16 @@ xdecap3b decap_mid vss cparasitic c=0.96p             $ bottom plate, estimated
 xdamp    decap_mid vss vss rsil w=10u l=15u           $ about 11 ohm
 xdecap2  vdd vss cap_cmim w=80u l=80u                 $ 9.6 pF undamped
 
-* wire loads, estimated
+* wire loads at the core's ports, estimated
 xwgp     gate_p vss cparasitic c=30f
 xwgn     gate_n vss cparasitic c=30f
 xwcp     core_p vss cparasitic c=30f
 xwcn     core_n vss cparasitic c=30f
 xwop     out_p vss cparasitic c=30f
 xwon     out_n vss cparasitic c=30f
+xwldp    load_p vss cparasitic c=20f
+xwldn    load_n vss cparasitic c=20f
+xwrange  range_lo vss cparasitic c=10f
 xwbias   vbias vss cparasitic c=20f
 xwcas    vcas vss cparasitic c=20f
 xwbleed  vbleed vss cparasitic c=20f
