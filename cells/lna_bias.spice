@@ -76,17 +76,17 @@ xleg0      vbias           leg0            vdd             vdd             sg13_
 * Replica
 * ----------------------------------------------------------------------------
 
-xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=26u    l=0.13u  ng=5   $ M2 / 16, bulk on source as in the core
+xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=25u    l=0.13u  ng=5   $ M2 / 16, bulk on source as in the core
 xisorep    replica_mid     vdd             vss                             isolbox       w=8u     l=6u            $ isolation well of M2r, estimated
-xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=28u    l=0.13u  ng=7   $ M1 / 16 in the same 4 um fingers
+xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=25.6u  l=0.13u  ng=8   $ M1 / 15.25 in the same 3.2 um fingers, 0.51 mA at code 8 (tt)
 
 * ----------------------------------------------------------------------------
 * References
 * ----------------------------------------------------------------------------
 
 * bleed reference
-xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=14u    l=0.13u  ng=4   $ M1r / 2, so I_rep/2 for four diode units
-xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=8u     l=0.2u   ng=4   $ four units of the core bleed (2 um, 0.2 um), I_rep/8 each
+xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=12u    l=0.13u  ng=4   $ 0.45 I_rep, so the core bleed runs at a quarter of M1
+xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=8u     l=0.2u   ng=4   $ four units of the core bleed (2 um, 0.2 um)
 
 * follower sink reference
 xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=36u    l=1u     ng=12  $ 2.4 units, 50 uA at tt
@@ -96,7 +96,7 @@ xsfn       vsfn            vsfn            vss             vss             sg13_
 * vcas tracks VGS2 + VDS1. The trimmed legs are copied at a fifth in single
 * 3 um fingers, so the branch follows the code at I_rep/5. An M2 copy at the
 * core's density is diode-connected on an M1 copy whose gate is on vcas and
-* which sits in triode at the target VDS1 (0.26 V at tt, 0.27 V at ss_hot).
+* which sits in triode at the target VDS1 (0.26 V at tt and code 8).
 * The start-up senses the diode node (cascode_foot), and rppd with the vcas
 * decoupling filters the reference noise off the cascode gates.
 xcasbase   cascode_foot    pgate           vdd             vdd             sg13_lv_pmos  w=48u    l=1u     ng=16  $ base of 16 units / 5
@@ -104,9 +104,9 @@ xcasleg3   cascode_foot    leg3            vdd             vdd             sg13_
 xcasleg2   cascode_foot    leg2            vdd             vdd             sg13_lv_pmos  w=12u    l=1u     ng=4
 xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_lv_pmos  w=6u     l=1u     ng=2
 xcasleg0   cascode_foot    leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     ng=1
-xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=5.2u   l=0.13u  ng=1   $ M2 / 80, bulk on source
+xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=5u     l=0.13u  ng=1   $ M2 / 80, bulk on source
 xisocas    cascode_mid     vdd             vss                             isolbox       w=6u     l=6u            $ isolation well of M2c, estimated
-xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=1.12u  l=0.13u  ng=1   $ width sets VDS1, 10 nm moves it about 3 mV
+xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=1.14u  l=0.13u  ng=1   $ width sets VDS1, 10 nm moves it about 3 mV
 xrcas      cascode_foot    vcas            vss                             rppd          w=0.5u   l=20u           $ about 10 kohm, 56 ns with the decoupling
 
 .ends lna_bias

@@ -29,13 +29,13 @@ xesdun   vdd rfin_n vss diodevdd_2kv
 xesddn   vdd rfin_n vss diodevss_2kv
 
 * gate inductors
-xlgp     rfin_p gate_p vss lna_inductor l=2.0n fsrf=25g csub=40f
-xlgn     rfin_n gate_n vss lna_inductor l=2.0n fsrf=25g csub=40f
+xlgp     rfin_p gate_p vss lna_inductor l=2.2n fsrf=25g csub=40f
+xlgn     rfin_n gate_n vss lna_inductor l=2.2n fsrf=25g csub=40f
 
 * core and load inductors
 xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
-xllp     load_p vdd vss lna_inductor l=4.5n fsrf=25g csub=40f
-xlln     load_n vdd vss lna_inductor l=4.5n fsrf=25g csub=40f
+xllp     load_p vdd vss lna_inductor l=3.5n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=3.5n fsrf=25g csub=40f
 
 * bias and followers
 xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
