@@ -32,10 +32,12 @@ xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=390.4u  l=0.
 xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=390.4u  l=0.13u  ng=122
 
 * M2 in an isolated p-well with its bulk on the source, even fingers so that
-* every drain is shared. Its width is set by vcas, not by out_core: VGS2 plus
-* the VDS that M1 needs must stay 0.15 V under vdd at ss_hot and code 15.
-xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=400u    l=0.13u  ng=100
-xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=400u    l=0.13u  ng=100
+* every drain is shared. Its width is set by VGS2, not by out_core. VGS2 and
+* the VDS that M1 needs must fit under vcas, which stays 0.15 V below vdd at
+* ss_hot and code 15 and clips 0.11 V below vdd at ss_cold. At 400 um M1 kept
+* only 43 mV above VDS,sat at ss_cold and code 13.
+xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=448u    l=0.13u  ng=112
+xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=448u    l=0.13u  ng=112
 
 * isolation wells of M2, estimated at 26 x 18 um
 xiso2p  drainp    vdd       vss                     isolbox       w=26u     l=18u
