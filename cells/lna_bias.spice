@@ -76,7 +76,7 @@ xleg0      vbias           leg0            vdd             vdd             sg13_
 * Replica
 * ----------------------------------------------------------------------------
 
-xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=28u    l=0.13u  ng=5   $ M2 / 16, bulk on source as in the core
+xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=27.5u  l=0.13u  ng=5   $ M2 / 16, bulk on source as in the core
 xisorep    replica_mid     vdd             vss                             isolbox       w=8u     l=6u            $ isolation well of M2r, estimated
 xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=25.6u  l=0.13u  ng=8   $ M1 / 15.25 in the same 3.2 um fingers, 0.51 mA at code 8 (tt)
 
@@ -104,7 +104,7 @@ xcasleg3   cascode_foot    leg3            vdd             vdd             sg13_
 xcasleg2   cascode_foot    leg2            vdd             vdd             sg13_lv_pmos  w=12u    l=1u     ng=4
 xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_lv_pmos  w=6u     l=1u     ng=2
 xcasleg0   cascode_foot    leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     ng=1
-xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=5.6u   l=0.13u  ng=1   $ M2 / 80, bulk on source
+xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=5.5u   l=0.13u  ng=1   $ M2 / 80, bulk on source
 xisocas    cascode_mid     vdd             vss                             isolbox       w=6u     l=6u            $ isolation well of M2c, estimated
 xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=1.14u  l=0.13u  ng=1   $ width sets VDS1, 10 nm moves it about 3 mV
 xrcas      cascode_foot    vcas            vss                             rppd          w=0.5u   l=20u           $ about 10 kohm, 56 ns with the decoupling

@@ -36,8 +36,8 @@ xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=390.4u  l=0.
 * the VDS that M1 needs must fit under vcas, which stays 0.15 V below vdd at
 * ss_hot and code 15 and clips 0.11 V below vdd at ss_cold. At 400 um M1 kept
 * only 43 mV above VDS,sat at ss_cold and code 13.
-xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=448u    l=0.13u  ng=112
-xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=448u    l=0.13u  ng=112
+xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=440u    l=0.13u  ng=110
+xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=440u    l=0.13u  ng=110
 
 * isolation wells of M2, estimated at 26 x 18 um
 xiso2p  drainp    vdd       vss                     isolbox       w=26u     l=18u
