@@ -96,7 +96,7 @@ xsfn       vsfn            vsfn            vss             vss             sg13_
 * vcas tracks VGS2 + VDS1. The trimmed legs are copied at a fifth in single
 * 3 um fingers, so the branch follows the code at I_rep/5. An M2 copy at the
 * core's density is diode-connected on an M1 copy whose gate is on vcas and
-* which sits in triode at the target VDS1 (0.26 V at tt and code 8).
+* which sits in triode at the target VDS1 (0.27 V at tt and code 8).
 * The start-up senses the diode node (cascode_foot), and rppd with the vcas
 * decoupling filters the reference noise off the cascode gates.
 xcasbase   cascode_foot    pgate           vdd             vdd             sg13_lv_pmos  w=48u    l=1u     ng=16  $ base of 16 units / 5
@@ -106,7 +106,7 @@ xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_
 xcasleg0   cascode_foot    leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     ng=1
 xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=5.5u   l=0.13u  ng=1   $ M2 / 80, bulk on source
 xisocas    cascode_mid     vdd             vss                             isolbox       w=6u     l=6u            $ isolation well of M2c, estimated
-xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=1.14u  l=0.13u  ng=1   $ width sets VDS1, 10 nm moves it about 3 mV
-xrcas      cascode_foot    vcas            vss                             rppd          w=0.5u   l=20u           $ about 10 kohm, 56 ns with the decoupling
+xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=1.14u  l=0.13u  ng=1   $ width sets VDS1, 10 nm moves it about 1.3 mV
+xrcas      cascode_foot    vcas            vss                             rppd          w=0.5u   l=20u           $ about 10 kohm, 45 ns with the decoupling
 
 .ends lna_bias

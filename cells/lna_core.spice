@@ -27,7 +27,7 @@ xrbn    vbias     gaten     vss       rhigh         w=0.5u    l=10u
 * Cascode pair
 * ----------------------------------------------------------------------------
 
-* M1 7.8 mA at code 8 (tt), gm/ID 10.5, 15.25 times the replica
+* M1 7.8 mA at code 8 (tt), gm/ID 10.4, 15.25 times the replica
 xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=390.4u  l=0.13u  ng=122
 xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=390.4u  l=0.13u  ng=122
 
