@@ -66,15 +66,14 @@ xpassp0    pgate           trim0_bar       leg0            vdd             sg13_
 xoff0      leg0            trim0           vdd             vdd             sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
 * base and binary legs
-* The base finger count alone sets the span. A unit is 5 fingers, so code 15
-* over code 0 is (base_fingers + 75) / base_fingers: 1.94 at 80 fingers, 2.8
-* at 42 and 1.6 at 125. Every finger stays 3 um wide.
-.param base_fingers = 80
-xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w={3u*base_fingers}  l=1u  ng={base_fingers}  $ 16 units
-xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ 8 units
-xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=60u    l=1u     ng=20  $ 4 units
-xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=30u    l=1u     ng=10  $ 2 units
-xleg0      vbias           leg0            vdd             vdd             sg13_lv_pmos  w=15u    l=1u     ng=5   $ 1 unit of 21 uA at tt
+* A unit is 7 fingers, so code 15 over code 0 is (57 + 105) / 57 = 2.84. The
+* span reaches 1 dB past 13 dB at both ends at every process, and the first
+* step, the largest, stays under 0.5 dB. Every finger stays 3 um wide.
+xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=171u   l=1u     ng=57  $ 8.1 units
+xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=168u   l=1u     ng=56  $ 8 units
+xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=84u    l=1u     ng=28  $ 4 units
+xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=42u    l=1u     ng=14  $ 2 units
+xleg0      vbias           leg0            vdd             vdd             sg13_lv_pmos  w=21u    l=1u     ng=7   $ 1 unit
 
 * ----------------------------------------------------------------------------
 * Replica
@@ -82,7 +81,7 @@ xleg0      vbias           leg0            vdd             vdd             sg13_
 
 xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=27.5u  l=0.13u  ng=5   $ M2 / 16, bulk on source as in the core
 xisorep    replica_mid     vdd             vss                             isolbox       w=8u     l=6u            $ isolation well of M2r, estimated
-xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=25.6u  l=0.13u  ng=8   $ M1 / 15.25 in the same 3.2 um fingers, 0.51 mA at code 8 (tt)
+xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=25.6u  l=0.13u  ng=8   $ M1 / 15.25 in the same 3.2 um fingers
 
 * ----------------------------------------------------------------------------
 * References
@@ -97,20 +96,20 @@ xsfnleg    vsfn            pgate           vdd             vdd             sg13_
 xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ VDS,sat 0.2 V, 2 um fingers copied 61 times per side, matches like 10 um at gm/ID 15
 
 * cascode reference
-* vcas tracks VGS2 + VDS1. The trimmed legs are copied at a fifth in single
-* 3 um fingers, so the branch follows the code at I_rep/5. An M2 copy at the
+* vcas tracks VGS2 + VDS1. The trimmed legs are copied at a seventh in single
+* 3 um fingers, so the branch follows the code at I_rep/7. An M2 copy at the
 * core's density is diode-connected on an M1 copy whose gate is on vcas and
 * which sits in triode at the target VDS1 (0.27 V at tt and code 8).
 * The start-up senses the diode node (cascode_foot), and rppd with the vcas
 * decoupling filters the reference noise off the cascode gates.
-xcasbase   cascode_foot    pgate           vdd             vdd             sg13_lv_pmos  w=48u    l=1u     ng=16  $ base of 16 units / 5
+xcasbase   cascode_foot    pgate           vdd             vdd             sg13_lv_pmos  w=24u    l=1u     ng=8   $ base / 7
 xcasleg3   cascode_foot    leg3            vdd             vdd             sg13_lv_pmos  w=24u    l=1u     ng=8
 xcasleg2   cascode_foot    leg2            vdd             vdd             sg13_lv_pmos  w=12u    l=1u     ng=4
 xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_lv_pmos  w=6u     l=1u     ng=2
 xcasleg0   cascode_foot    leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     ng=1
-xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=5.5u   l=0.13u  ng=1   $ M2 / 80, bulk on source
+xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=3.9u   l=0.13u  ng=1   $ M2 / 113 in width, bulk on source
 xisocas    cascode_mid     vdd             vss                             isolbox       w=6u     l=6u            $ isolation well of M2c, estimated
-xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=1.14u  l=0.13u  ng=1   $ width sets VDS1, 10 nm moves it about 1.3 mV
+xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=0.90u  l=0.13u  ng=1   $ width sets VDS1
 xrcas      cascode_foot    vcas            vss                             rppd          w=0.5u   l=20u           $ about 10 kohm, 45 ns with the decoupling
 
 .ends lna_bias

@@ -23,9 +23,8 @@
 *
 * With the boost on, the follower into its capacitive load shows a negative
 * input resistance from 1 to 5 GHz. The re-bias resistor is kept near 1 kohm so
-* that its conductance at the gate holds the input resistance positive. A
-* larger stopper does the same, but its noise lies in series with the gate and
-* 200 ohm cost 0.3 dB of NF.
+* that its conductance at the gate holds the input resistance positive. The
+* stopper noise lies in series with the gate, so it is kept at 33 ohm.
 
 *==============================================================================
 * Positive side
@@ -35,7 +34,7 @@
 xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
 xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
 xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
-xrsp   gate_ac_p  gate_p     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
+xrsp   gate_ac_p  gate_p     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its noise was 12% of the output at ss_hot at 100 ohm
 
 * follower
 xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
@@ -56,7 +55,7 @@ xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 n
 xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
 xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
 xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
-xrsn   gate_ac_n  gate_n     vss  rppd   w=2u    l=0.5u  ; 100 ohm stopper
+xrsn   gate_ac_n  gate_n     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its noise was 12% of the output at ss_hot at 100 ohm
 
 * follower
 xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold

@@ -34,8 +34,10 @@ xlgn     rfin_n gate_n vss lna_inductor l=2.2n fsrf=25g csub=40f
 
 * core and load inductors
 xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
-xllp     load_p vdd vss lna_inductor l=3.5n fsrf=25g csub=40f
-xlln     load_n vdd vss lna_inductor l=3.5n fsrf=25g csub=40f
+* Lload 2.5 nH. At 3.5 nH the load rang with out_core near 3.4 GHz, the gain
+* at 4 GHz followed 1/R^2 of rsil and the ripple reached 1.36 dB at ss_hot_rc.
+xllp     load_p vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
 
 * bias and followers
 xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
