@@ -39,9 +39,9 @@ xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=390.4u  l=0.
 xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=440u    l=0.13u  ng=110
 xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=440u    l=0.13u  ng=110
 
-* isolation wells of M2, estimated at 26 x 18 um
-xiso2p  drainp    vdd       vss                     isolbox       w=26u     l=18u
-xiso2n  drainn    vdd       vss                     isolbox       w=26u     l=18u
+* isolation wells of M2, as drawn
+xiso2p  drainp    vdd       vss                     isolbox       w=14.9u   l=60.5u
+xiso2n  drainn    vdd       vss                     isolbox       w=14.9u   l=60.5u
 
 * vcas decoupling, bottom plate on vss
 xccas   vcas      vss       cap_cmim                w=52u     l=52u

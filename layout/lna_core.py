@@ -668,15 +668,20 @@ def resistor_pads(pcells, name):
     return pads[0], pads[-1]
 
 
-def pad_pin(frame, router, pad, net, name):
-    """Via1 row on a resistor's Metal1 pad and a Metal2 landing for the grid."""
+def pad_pin(frame, router, pad, net, name, away):
+    """Via1 row on a resistor's Metal1 pad and a Metal2 landing for the grid.
+
+    The landing of a short resistor leans away from the body (away = -1 below,
+    +1 above), because centred landings at l = 0.5 um sat 0.06 um apart (M2.b).
+    """
     x0, y0, x1, y1 = pad
     yc = (y0 + y1) / 2
     via_array(frame, "Via1", (x0 + 0.06, yc - 0.095, x1 - 0.06, yc + 0.095))
     half = max(GATE_RAIL / 2, 0.5)
+    shift = away * (half - 0.15)
     xc = (x0 + x1) / 2
     span = max((x1 - x0) / 2, 0.5)
-    box = frame.rect("Metal2", (xc - span, yc - half, xc + span, yc + half), net)
+    box = frame.rect("Metal2", (xc - span, yc - half + shift, xc + span, yc + half + shift), net)
     router.add(Pin(net, "Metal2", box, name))
     return box
 
@@ -1026,8 +1031,11 @@ class Floorplan:
             if kind == "resistor":
                 frame.place(cell)
                 first, second = resistor_pads(pcells, self.cell[device.name])
-                pad_pin(frame, router, first, device.nodes[0], device.name + ".a")
-                pad_pin(frame, router, second, device.nodes[1], device.name + ".b")
+                # lean the landings apart only where centred ones would break M2.b
+                gap = (second[1] + second[3]) / 2 - (first[1] + first[3]) / 2 - 2 * max(GATE_RAIL / 2, 0.5)
+                lean = 1 if gap < 0.25 else 0
+                pad_pin(frame, router, first, device.nodes[0], device.name + ".a", -lean)
+                pad_pin(frame, router, second, device.nodes[1], device.name + ".b", lean)
             elif kind == "switch":
                 self.single_block(frame, device)
             else:
