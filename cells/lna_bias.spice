@@ -66,10 +66,10 @@ xpassp0    pgate           trim0_bar       leg0            vdd             sg13_
 xoff0      leg0            trim0           vdd             vdd             sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
 * base and binary legs
-* A unit is 7 fingers, so code 15 over code 0 is (57 + 105) / 57 = 2.84. The
+* A unit is 7 fingers, so code 15 over code 0 is (60 + 105) / 60 = 2.75. The
 * span reaches 1 dB past 13 dB at both ends at every process, and the first
 * step, the largest, stays under 0.5 dB. Every finger stays 3 um wide.
-xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=171u   l=1u     ng=57  $ 8.1 units
+xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=180u   l=1u     ng=60  $ 8.6 units
 xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=168u   l=1u     ng=56  $ 8 units
 xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=84u    l=1u     ng=28  $ 4 units
 xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=42u    l=1u     ng=14  $ 2 units
