@@ -80,7 +80,7 @@ signoff: venv layout
 	    signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test lvs-kit signoff
 
 clean:
 	rm -rf build

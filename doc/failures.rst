@@ -215,3 +215,164 @@ from ``signoff sim`` runs of the first-cut circuits on the schematic.
        port charges over 100 us, far longer than the 4 us transient.
      - 2 nF blocks, which charge within 200 ns and add 0.8 ohm of
        reactance at 0.1 GHz.
+
+5 Revised core, follower and bias
+=================================
+
+The revision moved M1 toward moderate inversion, gave vcas a wide-swing
+reference, replaced the follower and re-centred the trim. The figures below
+come from ``signoff sim`` runs of the project's benches on the schematic,
+except those of the block benches and scratch probes named as such, which
+were run while each block was sized and are not kept in the project.
+
+5.1 Blocks
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Core gain stuck at 13.0 to 13.2 dB at tt and code 8 (probe)
+     - A bleed of 53% of M1 sat at 0.37 V against its 0.35 V VDS,sat, with
+       2.9 mS of output conductance on out_core.
+     - A bleed of a quarter of M1 at high overdrive (72 um, L = 0.2 um),
+       RL of 58 ohm.
+   * - M2 margin -63 mV and vcas 0.13 V below vdd at ss_hot, code 15
+       (probe)
+     - M2 at 320 um and RL of 103 ohm left too little under vcas.
+     - M2 at 440 um and a replica ratio of 15.25. The sum of the M1 margin
+       and the vcas reserve is set by vdd - VGS2 - VDS,sat1, about 0.2 V.
+   * - Range step 7.3 to 8.4 dB (gain bench, corners)
+     - The feedback branch across Rf put its two coupling caps in series
+       with Cf.
+     - The branch spans out_core to the gate.
+   * - Switches at 37% and 34% of their branches at ss_hot
+     - Branch resistances sized before the switches.
+     - Branches resized, the switches now at 18% and 19%.
+   * - S11 -5.15 dB at tt once bottom plates were counted at 10%
+     - C1's 135 fF plate had stayed fixed while C1 grew.
+     - C1's bottom plate faces the gate, where it adds to Cgs.
+   * - S11 -5.2 dB at ss_hot_rc with M1 at 512 um
+     - The input Q was too high for a broadband match.
+     - M1 at 390 um.
+   * - op failed in the S-parameter deck at ss_hot and ss_cold with M2 at
+       448 um (gmin and source stepping on an ESD diode, code 2)
+     - A convergence failure, not a circuit fault.
+     - M2 at 440 um, which converges at every code, range and corner.
+   * - Follower input resistance -7.8 ohm from 1.1 to 4.5 GHz (block bench)
+     - A follower into a capacitive load with a 100 ohm stopper.
+     - Re-bias of 1.2 kohm from vdd, whose conductance holds the input
+       resistance positive up to 20 GHz.
+   * - Follower loss 4.20 dB at ss_hot_rc with a 0.2 V sink (block bench)
+     - The sink follows the constant-gm current, 4 mA there.
+     - A boost share of the sink driven from the opposite output, which
+       cancels the port conductance in the differential mode.
+   * - NF 4.11 dB at tt, code 14, with a 200 ohm stopper (noise bench)
+     - The stopper noise lies in series with the follower gate.
+     - 100 ohm with the 1.2 kohm re-bias, later 33 ohm (section 5.2).
+
+5.2 Integration
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Trim code 0 at ss and ff, 14.997 dB at ff_cold (gain bench)
+     - The new follower lost 1.6 dB instead of 4.7 dB, so the whole
+       amplifier had 3 dB more gain than the trim span was set for.
+     - A trim unit of 7 fingers on a 57-finger base (later 60), a current
+       ratio of 2.75 from code 0 to 15.
+   * - Ripple 1.36 dB at ss_hot_rc, flatness attempt 1 of the revision
+     - Lload of 3.5 nH with 0.62 pF on out_core resonated near 3.4 GHz, so
+       the gain at 4 GHz followed 1/R^2 of rsil and drooped at high R.
+     - Lload 2.5 nH.
+   * - Ripple 0.95 dB at ss_hot_rc rose to 1.06 dB, flatness attempt 2
+     - The netlist carried M2's isolation wells at an estimated 26 x 18 um
+       against the drawn 60.5 x 14.9 um, and the larger well junction
+       loads the cascode node.
+     - The netlist takes the drawn size. The row stays open.
+   * - Ripple 1.05 to 1.48 dB at ss_hot_rc, flatness attempt 3
+     - Lload of 2.3 and 2.4 nH gave 1.05 dB, Rf of 400 and 430 ohm gave
+       1.05 and 1.17 dB, and Rf of 430 ohm with Lload of 2.2, 2.8 and
+       3.2 nH gave 1.13, 1.29 and 1.48 dB. Each drooped the top of the
+       band at ss_hot_rc or lifted it at ff_cold.
+     - Not used. The row stays open at 1.05 dB.
+   * - NF 6.15 dB at ss_hot and 4.67 dB at tt, NF attempt 1 of the
+       revision
+     - The re-centred trim picks lower codes, so M1 carries less current.
+     - Lload 2.5 nH, which lowered the gain at a given current: 5.68 dB at
+       ss_hot and 4.39 dB at tt (attempt 2).
+   * - NF 5.68 dB at ss_hot, attempt 2
+     - A noise breakdown at ss_hot and code 8 (per-device .noise vectors of
+       a scratch run) gave the source 31%, M1 17%, the follower stopper
+       12%, the other follower devices 12%, Rf 10% and the bleed 6%.
+     - A 33 ohm stopper: 5.16 dB at ss_hot, 3.89 dB at tt (attempt 3). A
+       half boost gave 5.11 dB but 9.36 dB of gain at ss_hot_rc, and Rf of
+       430 ohm gave 5.08 dB at ss_hot_rc with 1.17 dB of ripple. The row
+       stays open at 5.31 dB.
+   * - Supply current 31.9 mA at tt against the 30 mA budget
+     - The follower with its boost draws 7.4 mA a side, and tt picks code
+       13 after the Lload change.
+     - The 60-finger base moved tt to code 12 and 31.5 mA, inside the
+       specification's 32 mA but over the budget.
+   * - Core gain 13.2 dB at tt and code 8 against the 14.5 dB budget
+     - Lload came down for flatness, and the plan's budget assumed a 3.5 dB
+       follower loss against the 1.9 dB reached.
+     - The row stays open, because the whole amplifier still reaches
+       13 dB at code 12.
+   * - Trim code 12 at tt, and 13 dB 0.44 dB inside the span at tt and
+       -0.30 dB at ss_hot_rc
+     - The gain spread between the resistor corners at 27 C and 1.2 V is
+       1.8 dB, the 0.5 dB step limit holds the span near 4 dB, and a higher
+       top current breaks the vcas reserve at ss_hot and code 15.
+     - Rf of 430 ohm gave code 9 and 1.14 dB at tt, but 1.17 dB of ripple
+       at ss_hot_rc. The rows stay open.
+
+5.3 Layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Strap over the bleed's gate rail ("pin xmblp.g has no free grid
+       node")
+     - The bleed's length and finger width were unpacked in the wrong
+       order.
+     - Unpacking fixed.
+   * - Contacts did not fit 1 um buffer devices
+     - Source bus and tie margins too narrow.
+     - Source bus at least 1.6 um, tie margin 0.3 um.
+   * - DRC M1.d, M1.b and M2.f
+     - Gate pads of 0.075 um2, notches at ring strip joints, and a gate rail
+       0.25 um from a drain bus joining the wide strap.
+     - Pads 0.29 x 0.32 um, Metal1 bridges at every strip joint, drain bus
+       started 0.6 um from the rail.
+   * - No single ring strip was the only tie of the range buffer
+     - Even strip counts put a joint on the centre line.
+     - Odd strip counts, so one whole strip lies under the buffer.
+   * - DRC M2.b at the short feedback-range resistor (l = 0.5 um)
+     - Its two Metal2 landings, centred on the heads, sat 0.06 um apart.
+     - Landings of a short resistor lean away from the body. Leaning every
+       resistor's landing broke V2.c1 at a router via, so only short ones
+       lean.
+   * - signoff's LVS and pex cannot run on the core
+     - Magic cannot extract the isolbox, and the schematic's isolbox is
+       neither a subcircuit nor a device of the kit to signoff's LVS.
+     - Listed as open. The kit's KLayout LVS stands in (``make lvs-kit``).
+   * - The kit's KLayout LVS found no schematic circuit
+     - Its reader took the ``x`` lines of kit devices as calls to empty
+       subcircuits.
+     - The schematic copy gives each kit device its SPICE letter. Shorted
+       dummies are dropped from the extracted netlist, and the isolbox,
+       whose PCell text the layout script strips, is checked by geometry.
