@@ -66,7 +66,8 @@ def test_copy_writes_element_letters_and_drops_isolbox():
 def test_copy_of_the_core():
     text, kept, dropped = schematic_copy((ROOT / "cells" / "lna_core.spice").read_text())
     assert len(kept) == 43
-    assert [device["name"] for device in dropped] == ["xiso2p", "xiso2n"]
+    assert {device["model"] for device in dropped} == {"isolbox", "cparasitic"}
+    assert [device["name"] for device in dropped if device["model"] == "isolbox"] == ["xiso2p", "xiso2n"]
 
 
 @pytest.mark.parametrize("deck", [
