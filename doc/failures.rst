@@ -317,6 +317,14 @@ were run while each block was sized and are not kept in the project.
        half boost gave 5.11 dB but 9.36 dB of gain at ss_hot_rc, and Rf of
        430 ohm gave 5.08 dB at ss_hot_rc with 1.17 dB of ripple. The row
        stays open at 5.31 dB.
+   * - Load at m near 0.41 short of gain and flatness
+     - With out_core near 0.62 pF, m = 0.41 needs 0.9 nH at RL of 58 ohm
+       or RL near 100 ohm at 2.5 nH. The first gave 10.4 dB at code 15
+       (tt, 27 C, 1.2 V) and 1.39 dB of ripple at ss_hot_rc, the second
+       12.6 dB and 1.89 dB with 50 mV of headroom, on the trim and stopper
+       of that time.
+     - Not used. The load runs at m near 1.2 at tt with a tank near 4 GHz,
+       and the departure stands in the pending list.
    * - Supply current 31.9 mA at tt against the 30 mA budget
      - The follower with its boost draws 7.4 mA a side, and tt picks code
        13 after the Lload change.
