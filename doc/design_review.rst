@@ -154,16 +154,16 @@ at the five locked corners unless the row says otherwise.
        core gave 12.4 dB with M1 at gm/ID 7.0.
      - M1 toward moderate inversion, with the core gain budgeted at
        14.5 dB at 4 GHz and code 8.
-     - gain bench (search_low_db, search_mid_db, search_high_db,
-       mid_core_gain_db); gain_trimmed
+     - core_gain row (open at 13.2 dB), gain_trimmed and the search
+       figures of the gain bench
    * - 11
      - serious
      - At 1.08 V and 85 C the held code gave 7.8 to 9.0 dB at every
        process. vcas sat 0.16 V below vdd, so M2 left saturation.
      - A wide-swing vcas reference that tracks VGS2 + VDS1, and both
        cascode margins held at 50 mV or more.
-     - headroom row on the gain bench (m1_margin_v, m2_margin_v,
-       vcas_below_vdd_v); gain_code15 of the crossings configuration
+     - headroom and vcas_reserve rows (gain and gain_code15 benches); the
+       crossings runs
    * - 12
      - serious
      - At ff, 1.08 V, 85 C and low resistance, op put out_core at 0.25 V
@@ -177,23 +177,25 @@ at the five locked corners unless the row says otherwise.
      - The follower lost 5.1 dB against a 2.7 dB budget, with an 840 um
        sink whose drain junction loaded the output.
      - The sink runs at a VDS,sat near 0.2 V, with a 3.5 dB loss budget.
-     - follower_loss row on the gain bench
+     - follower_loss row
    * - 14
      - serious
      - The legs add to a base, so code 8 sits above the middle of the span
        in dB, and 13 dB could not lie 1 dB inside both ends.
      - First step at most 0.5 dB, 13 dB at least 1 dB inside both ends at
        every process, the code that tt picks between 4 and 9.
-     - trim rows on the gain bench (search_inside_db,
-       search_largest_step_db, search_least_step_db, code)
+     - trim_code, trim_inside, trim_step and trim_rising rows (the first
+       two open)
    * - 15
      - serious
      - A wider M2, the bleed and a larger follower take out_core to 0.68
        to 0.75 pF and cost 0.7 to 1.1 dB.
      - out_core at most 0.65 pF, with M2 drawn with shared drains and a
        short bleed.
-     - flatness at ss_hot_rc; core_tilt of ``signoff/lna_core.toml`` on
-       the extraction
+     - flatness at ss_hot_rc (open); core_tilt of ``signoff/lna_core.toml``
+       on the extraction, open because signoff cannot extract the isolbox.
+       A scratch AC probe of the core output, not kept, read 0.617 pF at
+       tt and code 8 on the revised core
    * - 16
      - serious
      - With gm x RL held, the resistor corner sets the load pole and m. At
@@ -215,7 +217,7 @@ at the five locked corners unless the row says otherwise.
        would go unseen.
      - The layout script prints the M1 source, out_core and supply route
        resistances, each under 0.1 ohm.
-     - printed by ``layout/lna_core.py``
+     - printed by ``layout/lna_core.py`` (0.035 to 0.050 ohm)
    * - 19
      - minor
      - An M1 unit moved off the centroid changes no row, so it cannot serve

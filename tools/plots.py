@@ -14,7 +14,7 @@ import numpy as np                    # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_hot_rc", "ss_cold", "ff_cold")
 
 
 def curves(bench, name):

@@ -2,7 +2,9 @@
 
 tickpulse-lna is a differential low-noise amplifier for the 3.1 to 4.9 GHz impulse-radio UWB receiver of a wearable patch. It takes the antenna signal from a 100 ohm differential input and drives the RF port of the I/Q mixer (200 ohm differential, 150 fF per side) with flat voltage gain, 13 dB by design and 10 to 15 dB by specification. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to 85 C. Gain is the differential voltage across the mixer load over half the source voltage.
 
-Each side is a cascode common-source stage (M1, M2) inside an Rf-Cf resistive shunt-feedback loop, loaded by rsil in series with a lumped inductor (a shunt-peaked load with m near 0.41). A series gate inductor completes the broadband match. The two sides share no tail source, so the stage keeps its swing at 1.08 V. A constant-gm bias with an rsil resistor holds gm x RL over temperature and carries a 4-bit current trim. A low gain range, chosen by one pin, switches AC-coupled load and feedback branches. AC-coupled source followers, re-biased from vdd, drive the mixer. The technique follows Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband flat gain low noise amplifier", Journal of Semiconductors 31(2), 2010, sections 3.1 to 3.3.
+Each side is a cascode common-source stage (M1, M2) inside an Rf-Cf resistive shunt-feedback loop, loaded by rsil in series with a lumped inductor. A series gate inductor completes the broadband match. The two sides share no tail source, so the stage keeps its swing at 1.08 V. M1 runs near gm/ID 10 (7.7 to 11.6 mA a side at the held codes), and M2 sits in an isolated p-well with its bulk on its source. A constant-gm bias with an rsil resistor holds gm x RL over temperature and carries a 4-bit current trim, and vcas comes from a wide-swing reference that copies M2 on an M1 copy held at the target VDS of M1, fed from the trimmed mirror. A low gain range, chosen by one pin, switches AC-coupled load and feedback branches. AC-coupled source followers, re-biased from vdd and each in its own isolated p-well, drive the mixer, and part of each sink is driven from the opposite output so that it cancels the mixer port's conductance in the differential mode. The technique follows Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband flat gain low noise amplifier", Journal of Semiconductors 31(2), 2010, sections 3.1 to 3.3.
+
+The load departs from that technique. With RL of 58 ohm, Lload of 2.5 nH and about 0.62 pF on the core output, m = L/(R^2 C) is about 1.2 at typical, so Lload and the core output form a tank near 4 GHz rather than a shunt-peaked load with m near 0.41. Loads with m near 0.41 were run and gave too little gain or more ripple at the slow hot corners, and the departure stands in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -10,11 +12,12 @@ The diagram shows one side of the signal path and the shared parts.
 
 ```
  rfin_p -- pad, ESD -- Lg -- C1 --+-- M1/M2 cascode --+-- core_p -- Ccpl --+-- follower -- out_p --> mixer
-                                  |                   |                    |
-                                  +--- Rf -- Cf ------+  RL -- Lload -- vdd |  rhigh from vdd
-                                  +- C - Rf_lo - S - C+  RL_lo - C - S -vss |  sink on vsfn
+                                  |                   |                    |        |
+                                  +--- Rf -- Cf ------+  RL -- Lload -- vdd |  sink on vsfn, boost
+                                  +- C - Rf_lo - S - C+  RL_lo - C - S -vss |  share driven from out_n
                                rhigh from vbias        (S: NMOS switch, channel at vss through rhigh)
- lna_bias: beta multiplier (rsil), start-up, 4-bit trim DAC, replica --> vbias, vcas, vbleed, vsfn
+ lna_bias: beta multiplier (rsil), start-up, 4-bit trim DAC, replica, wide-swing vcas reference
+           --> vbias, vcas, vbleed, vsfn
  range_lo --> buffer in lna_core --> gates of the range switches
 ```
 
