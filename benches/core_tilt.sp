@@ -8,15 +8,16 @@
 .include benches/fixture.spice
 .include cells/lna_top.spice
 
-* source, 100 ohm differential, through bias tees and the gate inductors
+* source, 100 ohm differential, through bias tees and the gate inductors of
+* lna_top (Lg and Lload here must follow that file)
 vacp     src_p  0      dc 0 ac 0.5
 vacn     src_n  0      dc 0 ac 0.5 180
 rsrcp    src_p  tee_p  50
 rsrcn    src_n  tee_n  50
 xteep    tee_p  rfin_p bias_tee
 xteen    tee_n  rfin_n bias_tee
-xlgp     rfin_p in_p   vss lna_inductor l=2.9n fsrf=25g csub=40f
-xlgn     rfin_n in_n   vss lna_inductor l=2.9n fsrf=25g csub=40f
+xlgp     rfin_p in_p   vss lna_inductor l=2.2n fsrf=25g csub=40f
+xlgn     rfin_n in_n   vss lna_inductor l=2.2n fsrf=25g csub=40f
 
 * supply
 vsupply  supply 0      dc {vdd}
@@ -36,8 +37,8 @@ rtrim0   trim0_drive trim0 1k
 
 * core with its load inductors, bias and follower
 xcore    in_p in_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
-xllp     load_p vdd vss lna_inductor l=4.0n fsrf=25g csub=40f
-xlln     load_n vdd vss lna_inductor l=4.0n fsrf=25g csub=40f
+xllp     load_p vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
 xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
 xfollow  core_p core_n out_p out_n vsfn vdd vss lna_follower
 xmixer   out_p  out_n  vss mixer_port

@@ -304,6 +304,13 @@ were run while each block was sized and are not kept in the project.
        3.2 nH gave 1.13, 1.29 and 1.48 dB. Each drooped the top of the
        band at ss_hot_rc or lifted it at ff_cold.
      - Not used. The row stays open at 1.05 dB.
+   * - Flatness met at ss_hot_rc (0.96 dB) with Lg of 1.95 nH, but gain
+       after trim 9.96 dB and range step 7.87 dB there, flatness attempt 4
+     - A smaller Lg moves the match peak up the band, which lifts the top
+       of the band at ss_hot_rc but lowers the gain at 4 GHz, where
+       ss_hot_rc already holds code 15. Lg of 2.0 and 2.1 nH gave 0.97 and
+       1.01 dB of ripple there.
+     - Not used, because it trades flatness for two rows that are met.
    * - NF 6.15 dB at ss_hot and 4.67 dB at tt, NF attempt 1 of the
        revision
      - The re-centred trim picks lower codes, so M1 carries less current.
