@@ -75,7 +75,9 @@ every corner of the lock unless the row says otherwise.
      - Kind models runs no DRC, LVS or extraction.
      - A configuration of kind analog for the drawn core carries drc, lvs
        and pex.
-     - not built yet, listed as pending (drawn core)
+     - ``signoff/lna_core.toml``: drc passes, and lvs and pex stay open
+       because signoff cannot read the isolbox; ``make lvs-kit`` (the
+       kit's KLayout LVS) stands in and matches
    * - 8
      - minor
      - A 5 ps maximum step over the whole transient gives 460,000 points,

@@ -73,7 +73,7 @@ The curves below were drawn by `make plots` (`tools/plots.py` over `signoff sim`
 
 ![Differential S11 in both ranges at each corner](doc/s11.png)
 
-The drawn core (below, `make picture`) is 467.8 x 151.3 um. It is clean in the kit's KLayout DRC (the drc item of `signoff run signoff/lna_core.toml` of 2026-12-24 on commit a47e665) and matches its schematic in the kit's KLayout LVS (`make lvs-kit` on the same commit), but the sign-off LVS and extraction cannot read its isolated wells, so no row is taken on the extraction yet. The crossings beyond the lock are recorded in `doc/crossings.rst`. The rows still open, the model and its fault, and the items that the sign-off command cannot serve stand in `signoff/pending`, which CI prints.
+The drawn core (below, `make picture`) is 467.8 x 151.3 um. It is clean in the kit's KLayout DRC (the drc item of `signoff run signoff/lna_core.toml` of 2026-12-24 on commit a47e665) and matches its schematic in the kit's KLayout LVS (`make lvs-kit` on the same commit), but the sign-off LVS and extraction cannot read its isolated wells, so no row is taken on the extraction yet. An extraction of an earlier version of the drawn core, made outside sign-off on a copy with its isolated wells removed, put about 119 fF of wiring on each core output and lowered the core gain at tt by 1.3 dB at 3.1 GHz and 2.2 dB at 4.9 GHz (core_tilt bench). That estimate is not a sign-off figure, but it is the largest risk to the rows now met on the schematic. The crossings beyond the lock are recorded in `doc/crossings.rst`. The rows still open, the model and its fault, and the items that the sign-off command cannot serve stand in `signoff/pending`, which CI prints.
 
 ![Drawn gain core lna_core](doc/lna_core_layout.png)
 
