@@ -21,34 +21,23 @@ def test_equal_states_pass():
     assert set(differences) == set(SETTLED)
 
 
+# The current allowance is 1% of the settled value, so its pair sits 0.5%
+# inside and outside it, which holds in either order.
 @pytest.mark.parametrize("order", ["op_first", "settled_first"])
-def test_voltage_within_and_beyond_5_mv(order):
-    near = moved(core=0.5200 + 0.0049)
-    far = moved(core=0.5200 + 0.0051)
-    for state, fails in ((near, False), (far, True)):
+@pytest.mark.parametrize("node, near, far, pattern, least", [
+    ("core", 0.5200 + 0.0049, 0.5200 + 0.0051, "v\\(core\\)", 0.97),
+    ("supply", -0.0300 * 1.0095, -0.0300 * 1.0105, "i\\(vsupply\\)", 0.9),
+])
+def test_within_and_beyond_each_tolerance(order, node, near, far, pattern, least):
+    for value, fails in ((near, False), (far, True)):
+        state = moved(**{node: value})
         pair = (state, SETTLED) if order == "op_first" else (SETTLED, state)
         if fails:
-            with pytest.raises(OperatingPointError, match="v\\(core\\)"):
+            with pytest.raises(OperatingPointError, match=pattern):
                 compare(*pair)
         else:
             _, worst = compare(*pair)
-            assert 0.97 < worst < 1.0
-
-
-# The allowance is 1% of the settled current, so the pair sits 0.5% inside
-# and outside it in either order.
-@pytest.mark.parametrize("order", ["op_first", "settled_first"])
-def test_current_within_and_beyond_1_percent(order):
-    near = moved(supply=-0.0300 * 1.0095)
-    far = moved(supply=-0.0300 * 1.0105)
-    for state, fails in ((near, False), (far, True)):
-        pair = (state, SETTLED) if order == "op_first" else (SETTLED, state)
-        if fails:
-            with pytest.raises(OperatingPointError, match="i\\(vsupply\\)"):
-                compare(*pair)
-        else:
-            _, worst = compare(*pair)
-            assert 0.9 < worst < 1.0
+            assert least < worst < 1.0
 
 
 def test_current_is_not_judged_in_volts():
