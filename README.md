@@ -42,25 +42,25 @@ The figures below come from the sign-off run `signoff run signoff/tickpulse.toml
 | Gain at 4 GHz, after trim (dB) | 10 to 15 | 12.97 | 10.66 | 10.10 | 13.75 | 14.48 | met, 0.10 dB margin |
 | Gain at 4 GHz, mid code 8 (dB) | printed | 12.13 | 10.66 | 8.42 | 13.75 | 14.48 | |
 | Trim code picked at 27 C, 1.2 V | 4 to 9 at tt (own row) | 12 | 8 | 15 | 8 | 8 | open at tt |
-| Gain after trim, 30 mismatch samples at tt (dB) | 10 to 15 | 12.72 to 13.09 | | | | | met |
+| Gain after trim, 30 mismatch samples at tt (dB) | 10 to 15 | 12.72 to 13.09 | | | | | met, 1.91 dB margin |
 | Flatness, 3.1 to 4.9 GHz (+/- dB) | at most 1.0 | 0.33 | 0.45 | 1.05 | 0.64 | 0.83 | open at ss_hot_rc |
 | Low-range step at 4 GHz (dB) | 8 to 12 | 8.62 | 8.39 | 8.09 | 9.20 | 8.20 | met, 0.09 dB margin |
 | S11, high range (dB) | at most -6 | -9.76 | -9.17 | -6.98 | -10.84 | -9.42 | met, 0.98 dB margin |
 | S11, low range (dB) | at most -6 | -8.14 | -8.73 | -9.30 | -7.18 | -7.24 | met, 1.18 dB margin |
 | NF at 4 GHz (dB) | at most 4.5 (3.5 at tt, stretch) | 3.98 | 5.31 | 5.29 | 3.34 | 3.18 | open at ss_hot, ss_hot_rc |
 | Supply current at tt (mA) | at most 32 | 31.46 | | | | | met, 0.54 mA margin |
-| Rollett K, worse of both modes, high / low range | above 1 | 2.54 / 3.02 | 4.07 / 4.92 | 3.79 / 4.61 | 2.57 / 2.98 | 1.72 / 2.09 | met |
-| \|Delta\|, worse of both modes, high / low range | below 1 | 0.921 / 0.921 | 0.929 / 0.929 | 0.939 / 0.939 | 0.916 / 0.916 | 0.899 / 0.899 | met |
-| Bias settled after a 1 us / 100 us ramp (us) | at most 1 | 0.146 / 0.047 | 0.222 / 0.047 | 0.342 / 0.049 | 0.230 / 0.045 | 0.102 / 0.045 | met |
+| Rollett K, worse of both modes, high / low range | above 1 | 2.54 / 3.02 | 4.07 / 4.92 | 3.79 / 4.61 | 2.57 / 2.98 | 1.72 / 2.09 | met, 0.72 margin |
+| \|Delta\|, worse of both modes, high / low range | below 1 | 0.921 / 0.921 | 0.929 / 0.929 | 0.939 / 0.939 | 0.916 / 0.916 | 0.899 / 0.899 | met, 0.061 margin |
+| Bias settled after a 1 us / 100 us ramp (us) | at most 1 | 0.146 / 0.047 | 0.222 / 0.047 | 0.342 / 0.049 | 0.230 / 0.045 | 0.102 / 0.045 | met, 0.66 us margin |
 | Whole circuit settled after a 1 us / 100 us ramp (us) | at most 1 (own row) | 0.683 / 0.009 | 0.512 / 0.009 | 0.948 / 0.009 | 0.339 / 0.007 | 0.449 / 0.007 | met, 52 ns margin |
-| Pulse-train gain, whole circuit from a ramped supply (dB) | 10 to 15 at tt | 12.87 | | | | | met |
+| Pulse-train gain, whole circuit from a ramped supply (dB) | 10 to 15 at tt | 12.87 | | | | | met, 2.13 dB margin |
 | Pulses lost or inverted over both ranges | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Worse cascode margin VDS - VDS,sat at the held code (V) | at least 0.05 (own row) | 0.059 | 0.055 | 0.053 | 0.054 | 0.065 | met |
-| vcas below vdd at code 15 (V) | at least 0.15 (own row) | | 0.156 | 0.222 | | | met |
-| Follower loss at 4 GHz (dB) | at most 3.5 (own row) | 1.89 | 2.41 | 3.19 | 1.55 | 0.99 | met |
+| Worse cascode margin VDS - VDS,sat at the held code (V) | at least 0.05 (own row) | 0.059 | 0.055 | 0.053 | 0.054 | 0.065 | met, 2.7 mV margin |
+| vcas below vdd at code 15 (V) | at least 0.15 (own row) | | 0.156 | 0.222 | | | met, 5.8 mV margin |
+| Follower loss at 4 GHz (dB) | at most 3.5 (own row) | 1.89 | 2.41 | 3.19 | 1.55 | 0.99 | met, 0.31 dB margin |
 | Core gain, M1 gate to out_core, code 8 (dB) | at least 14.5 at tt (own row) | 13.21 | 12.13 | 9.51 | 15.88 | 16.75 | open at tt |
 | 13 dB inside the trim span at 27 C, 1.2 V (dB) | at least 1 (own row) | 0.44 | 1.01 | -0.30 | 1.01 | 0.93 | open |
-| Largest / least trim step at 27 C, 1.2 V (dB) | at most 0.5 / above 0 (own rows) | 0.43 / 0.14 | 0.40 / 0.10 | 0.46 / 0.18 | 0.40 / 0.10 | 0.40 / 0.09 | met |
+| Largest / least trim step at 27 C, 1.2 V (dB) | at most 0.5 / above 0 (own rows) | 0.43 / 0.14 | 0.40 / 0.10 | 0.46 / 0.18 | 0.40 / 0.10 | 0.40 / 0.09 | met, 0.04 / 0.09 dB margin |
 | M1 current at the held code (mA) | printed | 9.27 | 7.71 | 7.18 | 10.29 | 11.65 | |
 | Core output DC at the held code (V) | printed | 0.761 | 0.693 | 0.628 | 0.685 | 0.902 | |
 | Follower output common mode (V) | printed | 0.499 | 0.354 | 0.403 | 0.285 | 0.589 | |
