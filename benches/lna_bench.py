@@ -81,6 +81,7 @@ class Bench:
         self.session = Session(log_path=self.env["dir"] / "ngspice.log")
         self.session.load(compose(self.env, deck))
         self.sparam = deck == "sparam.sp"
+        self.netlist_text = None
 
     def run(self, text):
         self.session.command(text)
@@ -168,8 +169,9 @@ class Bench:
     def device(self, model, parameter, **nets):
         """A parameter of the core transistors on these nets, summed over
         the instances that extraction may split them into."""
-        text = self.env["netlist"].read_text()
-        names = netlist.transistors(text, "lna_core", model, **nets)
+        if self.netlist_text is None:
+            self.netlist_text = self.env["netlist"].read_text()
+        names = netlist.transistors(self.netlist_text, "lna_core", model, **nets)
         inner = "nsg13_lv_nmos" if "nmos" in model else "nsg13_lv_pmos"
         values = [self.level(f"@n.xlna.xcore.{name}.{inner}[{parameter}]") for name in names]
         if parameter in ("ids", "gm"):

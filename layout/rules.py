@@ -18,6 +18,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from tickpulse.netlist import NetlistError, ports    # noqa: E402
+
 LAYERS = {"activ": (1, 0), "cont": (6, 0), "nsd_block": (7, 21), "psd": (14, 0),
           "nwell": (31, 0), "nbulay": (32, 0),
           "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
@@ -151,13 +155,10 @@ def subcircuit_ports(netlist, cell):
     path = pathlib.Path(netlist)
     if not path.is_file():
         raise RulesError(f"no netlist at {path}")
-    words = " ".join(line[1:] if line.startswith("+") else "\n" + line
-                     for line in path.read_text().splitlines()).split("\n")
-    for line in words:
-        tokens = line.split()
-        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
-            return [token for token in tokens[2:] if "=" not in token]
-    raise RulesError(f"no subcircuit {cell} in {path}")
+    try:
+        return ports(path.read_text(), cell)
+    except NetlistError as error:
+        raise RulesError(f"no subcircuit {cell} in {path}") from error
 
 
 def port_labels(layout, ports):

@@ -3,7 +3,7 @@
 # =============================================================================
 import pytest
 
-from tickpulse.netlist import NetlistError, transistors
+from tickpulse.netlist import NetlistError, ports, transistors
 
 SCHEMATIC = """
 * core
@@ -66,3 +66,13 @@ def test_unterminated_subcircuit_fails():
 def test_unknown_terminal_fails():
     with pytest.raises(NetlistError, match="unknown terminals"):
         transistors(SCHEMATIC, "lna_core", "sg13_lv_nmos", drain="drainp")
+
+
+def test_ports_join_continuation_lines():
+    text = ".subckt lna_core inp outp\n+ vdd vss w=1u\nxr inp outp vss rsil\n.ends\n"
+    assert ports(text, "lna_core") == ["inp", "outp", "vdd", "vss"]
+
+
+def test_ports_of_a_missing_subcircuit_fail():
+    with pytest.raises(NetlistError, match="no subcircuit lna_bias"):
+        ports(SCHEMATIC, "lna_bias")

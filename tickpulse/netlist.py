@@ -49,6 +49,15 @@ def subcircuit(text, name):
     return body
 
 
+def ports(text, name):
+    """Port names of subcircuit name, parameters left out."""
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise NetlistError(f"no subcircuit {name}")
+
+
 def transistors(text, name, model, **nets):
     """Instance names in subcircuit name of the given model whose terminals
     (d, g, s, b) are on the given nets. At least one must match."""
