@@ -11,7 +11,9 @@ CROSSING_CORNERS := ff_hot_lowr ff_hot_highr ss_cold_highr tt_hot_low ss_hot_hig
 CROSSING_BENCHES := gain flatness range s11 noise stability startup startup_loaded
 JOBS             ?= 4
 
-.PHONY: all venv gmid layout lvs-kit picture test typical corners plots crossings signoff check clean
+.PHONY: all venv gmid layout lvs-kit picture test typical corners plots datasheet-table crossings power-sweep \
+        touchstone signoff \
+        check clean
 
 all: venv layout
 
@@ -55,12 +57,17 @@ typical: venv
 corners: venv
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-# Datasheet curves from the flatness and s11 benches at every corner. A missed
-# row still leaves its curves, and a failed run leaves none, so plots.py stops.
+# Datasheet curves from their benches at every corner. A missed row still
+# leaves its curves, and a failed run leaves none, so plots.py stops.
+PLOT_BENCHES := flatness s11 noise gain model
+
 plots: venv
-	-signoff sim $(CONFIG) flatness --samples 0
-	-signoff sim $(CONFIG) s11 --samples 0
+	-for bench in $(PLOT_BENCHES); do signoff sim $(CONFIG) $$bench --samples 0; done
 	$(PYTHON) tools/plots.py
+
+# Electrical table of the last full sign-off run
+datasheet-table: venv
+	$(PYTHON) tools/datasheet_table.py --run "$$(git describe --always --dirty)"
 
 # Crossings outside CI: every bench once at each crossing corner, and the
 # highest code held at the slow hot corners. A missed row leaves its run, so
@@ -73,6 +80,21 @@ crossings: venv
 	   xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --samples 0 \
 	       --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1'
 	$(PYTHON) tools/crossings.py
+
+# Records outside CI: the input power sweep on transistors at tt, kept in
+# doc/ beside the model's P1dB, and the Touchstone views of both ranges
+RECORDS := records/tickpulse.toml
+
+power-sweep: venv
+	rm -rf build/power_sweep
+	signoff sim $(RECORDS) power_sweep --corner tt --samples 0 --out build/power_sweep
+	$(PYTHON) tools/power_sweep.py --run "$$(git describe --always --dirty)"
+
+touchstone: venv
+	rm -rf build/touchstone
+	signoff sim $(RECORDS) touchstone --corner tt --samples 0 --out build/touchstone
+	cp build/touchstone/spec/touchstone/tt/*.ts build/touchstone/
+	ls build/touchstone/*.ts
 
 # every configuration in signoff/, whole
 signoff: venv layout

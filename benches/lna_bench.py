@@ -16,8 +16,17 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tickpulse import bias, netlist, pulse, rf, trim           # noqa: E402
+from tickpulse import bias, netlist, pulse, rf, tone, trim     # noqa: E402
 from tickpulse.ngspice import Session, SimulationError         # noqa: E402
+
+CURVE_SWEEP = (2.5e9, 5.5e9, 61)
+NOISE_BAND_HZ = (2.5e9, 5.5e9)
+NOISE_POINTS = 13
+# Input power sweep on the whole LNA, 16 cycles read after 4 ns
+SWEEP_DBM = {"high": np.arange(-30.0, -3.0, 2.0), "low": np.arange(-22.0, 5.0, 2.0)}
+SWEEP_STOP_S = 8e-9
+SWEEP_WINDOW_S = 4e-9
+TOUCHSTONE_SWEEP = (0.1e9, 20e9, 200)
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
@@ -75,12 +84,16 @@ def compose(env, deck):
 
 
 class Bench:
-    def __init__(self, deck):
+    def __init__(self, deck, settled_nodes=SETTLED_NODES, bias_node="v(xlna.vbias)", pins=True,
+                 session=None):
         self.env = environment()
         os.chdir(self.env["dir"])
-        self.session = Session(log_path=self.env["dir"] / "ngspice.log")
+        self.session = session or Session(log_path=self.env["dir"] / "ngspice.log")
         self.session.load(compose(self.env, deck))
         self.sparam = deck == "sparam.sp"
+        self.settled_nodes = settled_nodes
+        self.bias_node = bias_node
+        self.pins = pins
         self.netlist_text = None
 
     def run(self, text):
@@ -94,6 +107,8 @@ class Bench:
         """Temperature, supply and pins without re-parsing the circuit."""
         self.run(f"option temp={temp}")
         self.run(f"alter vsupply dc={vdd}")
+        if not self.pins:
+            return
         for pin, bit in zip(PINS, trim.code_bits(code)):
             self.run(f"alter v{pin} dc={bit * vdd}")
         self.run(f"alter vrange dc={vdd if low_range else 0}")
@@ -126,7 +141,9 @@ class Bench:
     def check_bias(self):
         # the operating point under an analysis can settle on the dead state
         self.run("op")
-        vbias = self.level("v(xlna.vbias)")
+        if self.bias_node is None:
+            return
+        vbias = self.level(self.bias_node)
         if not 0.25 < vbias < 1.0:
             raise SimulationError(f"bias off in the operating point (vbias {vbias:.3f} V)")
 
@@ -140,7 +157,7 @@ class Bench:
         temp, vdd = (SEARCH_TEMP, SEARCH_VDD) if search else (self.env["temp"], self.env["vdd"])
         self.conditions(temp, vdd, code, low_range)
         self.check_bias()
-        static = {node: self.level(node) for node in SETTLED_NODES}
+        static = {node: self.level(node) for node in self.settled_nodes}
 
         # pin levels as parameters, so the ramp reaches them
         self.run(f"alterparam vdd={vdd}")
@@ -150,7 +167,8 @@ class Bench:
         self.run("reset")
         self.run(f"option temp={temp}")
         self.run(f"tran 5n {RAMP_S + SETTLE_S:.3e}")
-        settled = {node: float(np.real(self.session.vector(node))[-1]) for node in SETTLED_NODES}
+        settled = {node: float(np.real(self.session.vector(node))[-1])
+                   for node in self.settled_nodes}
 
         self.run(f"alterparam vdd={self.env['vdd']}")
         self.run("reset")
@@ -166,6 +184,38 @@ class Bench:
         print(f"settled_{label}_ratio = {worst:.4g}")
         return voltage, worst
 
+    def powered_transient(self, code, low_range, amplitude, sweep, after_reset=None):
+        """Transient with the supply and pins on from the start and the drive
+        at amplitude, failing unless it starts at the checked operating point.
+        The bench restores the circuit with restore()."""
+        self.conditions(self.env["temp"], self.env["vdd"], code, low_range)
+        self.check_bias()
+        static = {node: self.level(node) for node in self.settled_nodes}
+
+        self.run(f"alterparam vdd={self.env['vdd']}")
+        for pin, bit in zip(PINS, trim.code_bits(code)):
+            self.run(f"alterparam {pin}={bit}")
+        self.run(f"alterparam range={1 if low_range else 0}")
+        self.run("alterparam powered=1")
+        self.run(f"alterparam amp={amplitude:.6e}")
+        self.run("reset")
+        # reset restores every altered value, so the bench sets its own again
+        self.run(f"option temp={self.env['temp']}")
+        if after_reset:
+            after_reset()
+        self.run(f"tran {sweep}")
+        start = {node: float(np.real(self.session.vector(node))[0]) for node in self.settled_nodes}
+        try:
+            bias.compare(static, start)
+        except bias.OperatingPointError as error:
+            raise SimulationError(f"powered transient: {error}") from error
+
+    def restore(self, code, low_range):
+        self.run("alterparam powered=0")
+        self.run("alterparam amp=0")
+        self.run("reset")
+        self.conditions(self.env["temp"], self.env["vdd"], code, low_range)
+
     def device(self, model, parameter, **nets):
         """A parameter of the core transistors on these nets, summed over
         the instances that extraction may split them into."""
@@ -177,6 +227,19 @@ class Bench:
         if parameter in ("ids", "gm"):
             return sum(values)
         return min(values) if parameter == "vds" else max(values)
+
+    def noise_spectrum(self, output, source, sweep):
+        """Output noise PSD in V^2/Hz over the sweep."""
+        self.run(f"noise {output} {source} {sweep}")
+        # noise writes a spectrum plot and an integrated one; take the newest spectrum
+        spectrum = next((plot for plot in self.session.plots()
+                         if plot.startswith("noise")
+                         and "onoise_spectrum" in self.session.vectors(plot)), None)
+        if spectrum is None:
+            raise SimulationError("no noise spectrum plot")
+        self.run(f"setplot {spectrum}")
+        frequency = np.real(self.session.vector("frequency"))
+        return frequency, np.real(self.session.vector("onoise_spectrum")) ** 2
 
     def network(self, start_hz, stop_hz, points, sweep="lin"):
         self.run(f"sp {sweep} {points} {start_hz} {stop_hz}")
@@ -198,6 +261,8 @@ class Bench:
             self.conditions(SEARCH_TEMP, SEARCH_VDD, code)
             gains[code] = float(self.gain_db()[1][0])
         code = trim.pick_code(gains)
+        np.savetxt(self.env["dir"] / "search_curve.csv", list(gains.items()),
+                   delimiter=",", header="code,gain_db", comments="", fmt=("%d", "%.4f"))
         print(f"code = {code}")
         print(f"search_low_db = {gains[0]:.4f}")
         print(f"search_mid_db = {gains[MID_CODE]:.4f}")
@@ -277,13 +342,16 @@ def bench_flatness():
     bench = Bench("ac.sp")
     code = bench.search()
     bench.check_settled("held", code)
-    frequency, gain = bench.gain_db(2.5e9, 5.5e9, 61)
-    # the curve stays in the run folder for the datasheet plots
-    np.savetxt(bench.env["dir"] / "gain_curve.csv", np.column_stack([frequency, gain]),
-               delimiter=",", header="frequency_hz,gain_db", comments="")
+    frequency, gain = bench.gain_db(*CURVE_SWEEP)
     print(f"ripple_db = {rf.flatness_db(frequency, gain):.4f}")
     print(f"gain_3g1_db = {np.interp(3.1e9, frequency, gain):.4f}")
     print(f"gain_4g9_db = {np.interp(4.9e9, frequency, gain):.4f}")
+
+    # both curves stay in the run folder for the datasheet plots
+    bench.check_settled("low", code, low_range=True)
+    _, low = bench.gain_db(*CURVE_SWEEP)
+    np.savetxt(bench.env["dir"] / "gain_curve.csv", np.column_stack([frequency, gain, low]),
+               delimiter=",", header="frequency_hz,gain_db,low_db", comments="")
 
 
 def bench_range():
@@ -304,13 +372,14 @@ def bench_noise():
     bench.check_settled("held", code)
 
     # source share of the output noise, from each side driven alone
+    sweep = f"lin {NOISE_POINTS} {NOISE_BAND_HZ[0]} {NOISE_BAND_HZ[1]}"
     transfer = 0.0
     for driven, quiet in (("vacp", "vacn"), ("vacn", "vacp")):
         bench.run(f"alter {quiet} acmag=0")
         bench.run(f"alter {driven} acmag=1")
-        bench.run(f"ac lin 1 {CENTRE_HZ} {CENTRE_HZ}")
+        bench.run(f"ac {sweep}")
         out = bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)")
-        transfer += float(np.abs(out[0]) ** 2)
+        transfer = transfer + np.abs(out) ** 2
     # The source resistors sit at the corner temperature, so their share is
     # taken out and put back at 290 K. An instance temp on a resistor is not
     # used because this ngspice adds it to the circuit temperature.
@@ -318,18 +387,16 @@ def bench_noise():
     source = 4 * boltzmann * (bench.env["temp"] + 273.15) * 50 * transfer
     standard = 4 * boltzmann * 290 * 50 * transfer
 
-    bench.run(f"noise v(out_p,out_n) vacp lin 1 {CENTRE_HZ} {CENTRE_HZ}")
-    # noise writes a spectrum plot and an integrated one; take the newest spectrum
-    spectrum = next((plot for plot in bench.session.plots()
-                     if plot.startswith("noise")
-                     and "onoise_spectrum" in bench.session.vectors(plot)), None)
-    if spectrum is None:
-        raise SimulationError("no noise spectrum plot")
-    bench.run(f"setplot {spectrum}")
-    total = float(np.real(bench.session.vector("onoise_spectrum"))[0]) ** 2
-    if not total > source > 0:
-        raise SimulationError(f"output noise {total:.3e} not above source share {source:.3e}")
-    print(f"nf_db = {10 * np.log10((total - source + standard) / standard):.4f}")
+    frequency, total = bench.noise_spectrum("v(out_p,out_n)", "vacp", sweep)
+    if not np.all((total > source) & (source > 0)):
+        raise SimulationError("output noise not above the source share")
+    nf = 10 * np.log10((total - source + standard) / standard)
+    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    if abs(frequency[centre] - CENTRE_HZ) > 1e3:
+        raise SimulationError("4 GHz is not on the noise grid")
+    print(f"nf_db = {nf[centre]:.4f}")
+    np.savetxt(bench.env["dir"] / "nf_curve.csv", np.column_stack([frequency, nf]),
+               delimiter=",", header="frequency_hz,nf_db", comments="")
 
 
 def bench_s11():
@@ -424,9 +491,51 @@ def bench_tran():
     print(f"pulse_errors = {result['errors']}")
 
 
+def bench_power_sweep():
+    bench = Bench("tone.sp")
+    code = bench.search()
+    rows = []
+    for name, low_range in (("high", False), ("low", True)):
+        bench.check_settled(name, code, low_range)
+        print(f"small_signal_{name}_db = {bench.gain_db()[1][0]:.4f}")
+        gains = []
+        for power in SWEEP_DBM[name]:
+            source_v = np.sqrt(8 * 100 * 1e-3 * 10 ** (power / 10))
+            bench.powered_transient(code, low_range, source_v, f"2p {SWEEP_STOP_S:.3e} 0 2p")
+            time = np.real(bench.session.vector("time"))
+            out = np.real(bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)"))
+            found = tone.amplitude(time, out, CENTRE_HZ, SWEEP_STOP_S - SWEEP_WINDOW_S, SWEEP_STOP_S)
+            bench.restore(code, low_range)
+            gains.append(20 * np.log10(found / (source_v / 2)))
+            rows.append((name, f"{power:.1f}", f"{gains[-1]:.4f}"))
+        print(f"p1db_{name}_dbm = {tone.compression_point(SWEEP_DBM[name], gains):.4f}")
+    with open(bench.env["dir"] / "power_sweep.csv", "w") as handle:
+        handle.write("range,input_dbm,gain_db\n")
+        handle.writelines(",".join(row) + "\n" for row in rows)
+
+
+def bench_touchstone():
+    bench = Bench("sparam.sp")
+    code = bench.search()
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    for name, low_range in (("high", False), ("low", True)):
+        bench.check_settled(name, code, low_range)
+        network = bench.network(*TOUCHSTONE_SWEEP)
+        title = (f"tickpulse-lna {name} range, corner {corner}, trim code {code}, "
+                 f"{bench.env['vdd']:g} V, {bench.env['temp']:g} C, schematic")
+        path = rf.write_mixed_mode(network, bench.env["dir"] / f"tickpulse_{name}_{corner}", title)
+        differential, _ = rf.mixed_mode(network)
+        centre = int(np.argmin(np.abs(network.f - CENTRE_HZ)))
+        print(f"sdd21_{name}_db = {differential.s_db[centre, 1, 0]:.4f}")
+        print(f"touchstone_{name}_points = {network.f.size}")
+        if not path.is_file():
+            raise SimulationError(f"{path} was not written")
+
+
 BENCHES = {"gain": bench_gain, "flatness": bench_flatness, "range": bench_range,
            "noise": bench_noise, "s11": bench_s11, "stability": bench_stability,
-           "current": bench_current, "tran": bench_tran}
+           "current": bench_current, "tran": bench_tran, "power_sweep": bench_power_sweep,
+           "touchstone": bench_touchstone}
 
 
 def main():
@@ -442,7 +551,8 @@ def main():
             BENCHES[args.bench](hold=args.hold_code)
         else:
             BENCHES[args.bench]()
-    except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError) as error:
+    except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError,
+            tone.ToneError) as error:
         sys.exit(f"{args.bench}: {error}")
 
 

@@ -34,8 +34,8 @@ set num_threads=1
 run
 * core current from the drop across each load inductor's series loss
 let idd = -i(vsupply)
-let icore_p = v(vdd) - v(xlna.xllp.mid)
-let icore_n = v(vdd) - v(xlna.xlln.mid)
+let icore_p = v(vdd) - v(xlna.xload.xllp.mid)
+let icore_n = v(vdd) - v(xlna.xload.xlln.mid)
 let follower_cm = (v(out_p) + v(out_n))/2
 wrdata startup_record.txt idd v(xlna.vbias) icore_p icore_n follower_cm
 .endc

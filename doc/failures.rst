@@ -391,3 +391,33 @@ were run while each block was sized and are not kept in the project.
      - The schematic copy gives each kit device its SPICE letter. Shorted
        dummies are dropped from the extracted netlist, and the isolbox,
        whose PCell text the layout script strips, is checked by geometry.
+
+6 Model bench
+=============
+
+The failures below were met while the model bench was built. Their figures
+come from ``signoff sim signoff/tickpulse.toml model --corner tt`` runs on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every level of the large-signal runs read microvolts at the block
+       input
+     - ``reset`` restores every value set by ``alter``, so the source and
+       load set before it fell back to the deck's 1 Tohm.
+     - The source and load are set after ``reset``, inside the powered
+       transient.
+   * - The passive input block came out 4% from reciprocal at 4 GHz (Z12
+       against Z21), and the cascade read 0.19 dB low against the whole
+       circuit
+     - The Z runs followed the settled-state transient with no ``op`` in
+       between, so ``ac`` linearised about a point other than the
+       operating point.
+     - Every Z and noise run starts with ``op``, and the bench fails when
+       the input block is more than 0.1% from reciprocal. The figure is
+       now 6e-16 and the model is 0.012 dB from the circuit.

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 import skrf
 
-from tickpulse.rf import ReadError, flatness_db, mixed_mode, rollett, stability, worst_s11_db
+from tickpulse.rf import (ReadError, flatness_db, mixed_mode, rollett, stability,
+                          worst_s11_db, write_mixed_mode)
 
 FREQUENCY = skrf.Frequency(0.1, 20, 200, unit="GHz")
 
@@ -135,3 +136,29 @@ def test_mixed_mode_separates_differential_and_common():
 def test_mixed_mode_needs_four_ports():
     with pytest.raises(ReadError):
         mixed_mode(two_port(0, 3.0, 0.01, 0))
+
+
+# Touchstone
+
+def test_mixed_mode_touchstone_reads_back(tmp_path):
+    rng = np.random.default_rng(7)
+    frequency = skrf.Frequency(1, 5, 9, unit="GHz")
+    s = 0.2 * (rng.normal(size=(9, 4, 4)) + 1j * rng.normal(size=(9, 4, 4)))
+    network = skrf.Network(frequency=frequency, s=s, z0=[50, 50, 100, 100])
+    path = write_mixed_mode(network, tmp_path / "lna_high", "high range")
+    back = skrf.Network(str(path))
+
+    expected = network.copy()
+    expected.se2gmm(p=2)
+    assert back.nports == 4
+    assert np.allclose(back.f, network.f)
+    assert np.allclose(back.z0[0], [100, 200, 25, 50])
+    assert np.allclose(back.s, expected.s, atol=1e-9)
+    # the differential through term is the one a receiver designer reads
+    assert np.allclose(back.s[:, 1, 0], mixed_mode(network)[0].s[:, 1, 0], atol=1e-9)
+    assert "differential input" in back.comments
+
+
+def test_touchstone_of_a_two_port_fails(tmp_path):
+    with pytest.raises(ReadError):
+        write_mixed_mode(two_port(0.1, 2, 0.01, 0.1), tmp_path / "x", "two-port")

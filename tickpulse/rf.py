@@ -3,6 +3,8 @@
 # =============================================================================
 """Readers of the small-signal figures, on scikit-rf networks."""
 
+import pathlib
+
 import numpy as np
 import skrf
 
@@ -96,3 +98,25 @@ def stability(networks, band_hz=STABILITY_HZ):
         least_k = min(least_k, float(k[inside].min()))
         most_delta = max(most_delta, float(delta[inside].max()))
     return least_k, most_delta
+
+
+def write_mixed_mode(network, path, title):
+    """Write a four-port's mixed-mode S-parameters as Touchstone 2.0.
+
+    Ports in the file are differential input, differential output,
+    common-mode input and common-mode output, each with its own reference
+    impedance. scikit-rf refuses to write a network that it marks as mixed
+    mode, so the matrix goes out as a plain four-port with a port note.
+    Returns the path written (Touchstone 2.0 files end in .ts).
+    """
+    if not isinstance(network, skrf.Network) or network.nports != 4:
+        raise ReadError("need a four-port network")
+    _finite(network.s, "S-parameters")
+    mixed = network.copy()
+    mixed.se2gmm(p=2)
+    note = (f"{title}\nPorts: 1 differential input, 2 differential output, "
+            "3 common-mode input, 4 common-mode output")
+    plain = skrf.Network(frequency=mixed.frequency, s=mixed.s, z0=mixed.z0, comments=note)
+    path = pathlib.Path(path).with_suffix("")
+    plain.write_touchstone(str(path), version="2.0", skrf_comment=False)
+    return path.with_suffix(".ts")
