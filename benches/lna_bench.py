@@ -159,13 +159,7 @@ class Bench:
         self.check_bias()
         static = {node: self.level(node) for node in self.settled_nodes}
 
-        # pin levels as parameters, so the ramp reaches them
-        self.run(f"alterparam vdd={vdd}")
-        for pin, bit in zip(PINS, trim.code_bits(code)):
-            self.run(f"alterparam {pin}={bit}")
-        self.run(f"alterparam range={1 if low_range else 0}")
-        self.run("reset")
-        self.run(f"option temp={temp}")
+        self.reparse(temp, vdd, code, low_range)
         self.run(f"tran 5n {RAMP_S + SETTLE_S:.3e}")
         settled = {node: float(np.real(self.session.vector(node))[-1])
                    for node in self.settled_nodes}
@@ -184,6 +178,18 @@ class Bench:
         print(f"settled_{label}_ratio = {worst:.4g}")
         return voltage, worst
 
+    def reparse(self, temp, vdd, code, low_range, **parameters):
+        """Supply and pin levels as parameters, so a transient's ramp and
+        its first point reach them."""
+        self.run(f"alterparam vdd={vdd}")
+        for pin, bit in zip(PINS, trim.code_bits(code)):
+            self.run(f"alterparam {pin}={bit}")
+        self.run(f"alterparam range={1 if low_range else 0}")
+        for name, value in parameters.items():
+            self.run(f"alterparam {name}={value}")
+        self.run("reset")
+        self.run(f"option temp={temp}")
+
     def powered_transient(self, code, low_range, amplitude, sweep, after_reset=None):
         """Transient with the supply and pins on from the start and the drive
         at amplitude, failing unless it starts at the checked operating point.
@@ -192,15 +198,9 @@ class Bench:
         self.check_bias()
         static = {node: self.level(node) for node in self.settled_nodes}
 
-        self.run(f"alterparam vdd={self.env['vdd']}")
-        for pin, bit in zip(PINS, trim.code_bits(code)):
-            self.run(f"alterparam {pin}={bit}")
-        self.run(f"alterparam range={1 if low_range else 0}")
-        self.run("alterparam powered=1")
-        self.run(f"alterparam amp={amplitude:.6e}")
-        self.run("reset")
+        self.reparse(self.env["temp"], self.env["vdd"], code, low_range, powered=1,
+                     amp=f"{amplitude:.6e}")
         # reset restores every altered value, so the bench sets its own again
-        self.run(f"option temp={self.env['temp']}")
         if after_reset:
             after_reset()
         self.run(f"tran {sweep}")

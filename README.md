@@ -6,6 +6,8 @@ Each side is a cascode common-source stage (M1, M2) inside an Rf-Cf resistive sh
 
 The load departs from that technique. With RL of 58 ohm, Lload of 2.5 nH and about 0.62 pF on the core output, m = L/(R^2 C) is about 1.2 at typical, so Lload and the core output form a tank near 4 GHz rather than a shunt-peaked load with m near 0.41. Loads with m near 0.41 were run and gave too little gain or more ripple at the slow hot corners, and the departure stands in `signoff/pending`.
 
+The datasheet, with the electrical characteristics at every corner, the curves, the behavioural model and the open items, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1 Block diagram
 
 The diagram shows one side of the signal path and the shared parts.
@@ -73,7 +75,7 @@ The curves below were drawn by `make plots` (`tools/plots.py` over `signoff sim`
 
 ![Differential S11 in both ranges at each corner](doc/s11.png)
 
-The drawn core (below, `make picture`) is 467.8 x 151.3 um. It is clean in the kit's KLayout DRC (the drc item of `signoff run signoff/lna_core.toml` of 2026-12-24 on commit a47e665) and matches its schematic in the kit's KLayout LVS (`make lvs-kit` on the same commit), but the sign-off LVS and extraction cannot read its isolated wells, so no row is taken on the extraction yet. An extraction of an earlier version of the drawn core, made outside sign-off on a copy with its isolated wells removed, put about 119 fF of wiring on each core output and lowered the core gain at tt by 1.3 dB at 3.1 GHz and 2.2 dB at 4.9 GHz (core_tilt bench). That estimate is not a sign-off figure, but it is the largest risk to the rows now met on the schematic. The crossings beyond the lock are recorded in `doc/crossings.rst`. The rows still open, the model and its fault, and the items that the sign-off command cannot serve stand in `signoff/pending`, which CI prints.
+The drawn core (below, `make picture`) is 467.8 x 151.3 um. It is clean in the kit's KLayout DRC (the drc item of `signoff run signoff/lna_core.toml` of 2026-12-24 on commit a47e665) and matches its schematic in the kit's KLayout LVS (`make lvs-kit` on the same commit), but the sign-off LVS and extraction cannot read its isolated wells, so no row is taken on the extraction yet. An extraction of an earlier version of the drawn core, made outside sign-off on a copy with its isolated wells removed, put about 119 fF of wiring on each core output and lowered the core gain at tt by 1.3 dB at 3.1 GHz and 2.2 dB at 4.9 GHz (core_tilt bench). That estimate is not a sign-off figure, but it is the largest risk to the rows now met on the schematic. The crossings beyond the lock are recorded in `doc/crossings.rst`. The rows still open and the items that the sign-off command cannot serve stand in `signoff/pending`, which CI prints.
 
 ![Drawn gain core lna_core](doc/lna_core_layout.png)
 
@@ -89,7 +91,7 @@ The tests, which CI runs (pytest on the measurement code, the stand-in LVS of th
 
     make check
 
-Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical), `make plots` (the datasheet curves, which are generated files), `make layout` (the drawn core into build/layout/), `make picture` (its picture in doc/) and `make crossings` (every bench at the corners beyond the lock, outside CI, and the crossings table). `make lvs-kit` compares the drawn core with its schematic in the kit's KLayout LVS and checks the isolated wells of M2 by geometry, because the sign-off LVS cannot read the isolbox. CI runs it, but it is not a sign-off row.
+Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical), `make plots` (the datasheet curves, which are generated files), `make datasheet-table` (the datasheet's electrical table from the last full sign-off run), `make layout` (the drawn core into build/layout/), `make picture` (its picture in doc/) and `make crossings` (every bench at the corners beyond the lock, outside CI, and the crossings table). `make power-sweep` drives the whole amplifier on transistors with a 4 GHz tone at each input power in both ranges at typical and records the points and P1dB in `doc/power_sweep.csv`, and `make touchstone` writes the mixed-mode S-parameters of both ranges at typical as Touchstone 2.0 files into build/touchstone/. Both run from `records/tickpulse.toml`, outside CI. `make lvs-kit` compares the drawn core with its schematic in the kit's KLayout LVS and checks the isolated wells of M2 by geometry, because the sign-off LVS cannot read the isolbox. CI runs it, but it is not a sign-off row.
 
 ## 5 Contents
 
@@ -98,11 +100,12 @@ The files are laid out as below.
 | Path | Contents |
 |---|---|
 | cells/ | lna_core, lna_bias and lna_follower, one hand-written subcircuit a file, and lna_top with the off-core parts |
-| benches/ | ngspice testbenches, the fixture (bias tees, bond wires, mixer port) and the bench driver |
-| tickpulse/ | trim picker, flatness, S11 and stability readers, pulse correlator, settling reader, ngspice session |
+| benches/ | ngspice testbenches, the fixture (bias tees, bond wires, mixer port), the bench driver and the model's block runs |
+| tickpulse/ | behavioural model, trim picker, flatness, S11 and stability readers, Touchstone writer, pulse correlator, tone and settling readers, ngspice session |
 | tests/ | pytest tests of the measurement code, and the planted faults |
 | layout/ | the layout script of lna_core (gdstk with the kit's PCells), its picture renderer, the stand-in LVS and the LU.b and wide-metal spacing measurement |
 | tables/, tools/ | the gm/ID table and its generator, the plot and crossings-table writers |
 | signoff/ | the sign-off configurations (the amplifier on transistors, and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the corners beyond the lock, run outside CI |
-| doc/ | the design review record, the design failure notes, the crossings record and the datasheet curves |
+| records/ | the configuration of the power sweep and the Touchstone views, run outside CI |
+| doc/ | the datasheet with its curves and power sweep record, the design review record, the design failure notes and the crossings record |
