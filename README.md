@@ -37,7 +37,7 @@ The pins of `lna_top` are listed below.
 
 ## 3 Results
 
-The figures below come from the sign-off run `signoff run signoff/tickpulse.toml` of 2026-12-24 on commit 4fcfb87 (SIGNOFF OPEN). Every figure is on the schematic, because the sign-off command cannot extract the drawn core (section 4 and `signoff/pending`). Figures are at the trimmed code unless the row says otherwise, and each column is one locked corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, low resistance, high capacitance), ss_hot_rc (1.08 V, 85 C, high resistance and capacitance), ss_cold (1.08 V, -20 C, low resistance, high capacitance) and ff_cold (1.32 V, -20 C, low resistance and capacitance). A margin is the distance to the limit at the worst corner.
+The figures below come from the sign-off run `signoff run signoff/tickpulse.toml` of 2026-12-24 on commit 6415bbc (SIGNOFF OPEN). Every figure is on the schematic, because the sign-off command cannot extract the drawn core (section 4 and `signoff/pending`). Figures are at the trimmed code unless the row says otherwise, and each column is one locked corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, low resistance, high capacitance), ss_hot_rc (1.08 V, 85 C, high resistance and capacitance), ss_cold (1.08 V, -20 C, low resistance, high capacitance) and ff_cold (1.32 V, -20 C, low resistance and capacitance). A margin is the distance to the limit at the worst corner.
 
 | Row | Limit | tt | ss_hot | ss_hot_rc | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,6 +66,10 @@ The figures below come from the sign-off run `signoff run signoff/tickpulse.toml
 | M1 current at the held code (mA) | printed | 9.27 | 7.71 | 7.18 | 10.29 | 11.65 | |
 | Core output DC at the held code (V) | printed | 0.761 | 0.693 | 0.628 | 0.685 | 0.902 | |
 | Follower output common mode (V) | printed | 0.499 | 0.354 | 0.403 | 0.285 | 0.589 | |
+| Model against transistors, gain at 4 GHz, worse range (dB) | at most 0.5 | 0.012 | 0.016 | 0.015 | 0.026 | 0.009 | met, 0.47 dB margin |
+| Model gain at 4 GHz, high range (dB) | 10 to 15 (own row) | 12.98 | 10.67 | 10.12 | 13.77 | 14.49 | met, 0.12 dB margin |
+| Model NF at 4 GHz, high range (dB) | printed | 3.98 | 5.31 | 5.29 | 3.34 | 3.18 | |
+| Input P1dB at 4 GHz, high / low range, model (dBm) | at least -16 / -8 (stretch) | -11.2 / -4.1 | -11.5 / -4.9 | -11.2 / -5.3 | -15.3 / -6.4 | -11.8 / -3.7 | met, 0.75 / 1.65 dB margin |
 | LU.b violations, drawn core (own measurement) | 0 | 0 | | | | | met |
 | Wide-metal spacing violations, drawn core (own measurement) | 0 | 0 | | | | | met |
 
