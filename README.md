@@ -73,9 +73,9 @@ The figures below come from the sign-off run `signoff run signoff/tickpulse.toml
 | LU.b violations, drawn core (own measurement) | 0 | 0 | | | | | met |
 | Wide-metal spacing violations, drawn core (own measurement) | 0 | 0 | | | | | met |
 
-The curves below were drawn by `make plots` (`tools/plots.py` over `signoff sim` runs of the flatness and s11 benches at every corner, on the same circuits and the schematic). The shaded band is 3.1 to 4.9 GHz.
+The curves below were drawn by `make plots` (`tools/plots.py` over `signoff sim` runs of the flatness, s11, noise, gain and model benches at every corner, on commit e85e7b8 and the schematic). The datasheet holds the rest of them. The shaded band is 3.1 to 4.9 GHz.
 
-![Gain after trim over frequency at each corner](doc/gain.png)
+![Gain after trim over frequency in both ranges at each corner](doc/gain.png)
 
 ![Differential S11 in both ranges at each corner](doc/s11.png)
 
