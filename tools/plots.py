@@ -144,26 +144,19 @@ def save(figure, name):
     return path
 
 
-def plot_gain(gain):
-    figure, axis = frequency_axes("Voltage gain after trim (dB)")
-    for corner, data in gain.items():
+def plot_ranges(curves, high, low, label, name, extra=()):
+    """Both ranges at each corner, high solid and low dashed."""
+    figure, axis = frequency_axes(label)
+    for corner, data in curves.items():
         frequency = data["frequency_hz"] / 1e9
-        axis.plot(frequency, data["gain_db"], color=COLOURS[corner], linewidth=1.2)
-        axis.plot(frequency, data["low_db"], "--", color=COLOURS[corner], linewidth=1.2)
-    above(axis, corner_handles() + range_handles())
-    return save(figure, "gain.png")
-
-
-def plot_s11(s11):
-    figure, axis = frequency_axes("Differential S11 (dB)")
-    for corner, data in s11.items():
-        frequency = data["frequency_hz"] / 1e9
-        axis.plot(frequency, data["high_db"], color=COLOURS[corner], linewidth=1.2)
-        axis.plot(frequency, data["low_db"], "--", color=COLOURS[corner], linewidth=1.2)
-    axis.axhline(S11_LIMIT_DB, color="k", linewidth=0.8)
-    limit = Line2D([], [], color="k", linewidth=0.8, label=f"limit {S11_LIMIT_DB:g} dB")
-    above(axis, corner_handles() + range_handles() + [limit])
-    return save(figure, "s11.png")
+        axis.plot(frequency, data[high], color=COLOURS[corner], linewidth=1.2)
+        axis.plot(frequency, data[low], "--", color=COLOURS[corner], linewidth=1.2)
+    handles = corner_handles() + range_handles()
+    for level, text in extra:
+        axis.axhline(level, color="k", linewidth=0.8)
+        handles.append(Line2D([], [], color="k", linewidth=0.8, label=text))
+    above(axis, handles)
+    return save(figure, name)
 
 
 def plot_nf(noise, model):
@@ -261,7 +254,10 @@ def main():
     except PlotError as error:
         sys.exit(f"plots: {error}")
 
-    written = [plot_gain(gain), plot_s11(s11), plot_nf(noise, model_nf), plot_trim(search),
+    written = [plot_ranges(gain, "gain_db", "low_db", "Voltage gain after trim (dB)", "gain.png"),
+               plot_ranges(s11, "high_db", "low_db", "Differential S11 (dB)", "s11.png",
+                           [(S11_LIMIT_DB, f"limit {S11_LIMIT_DB:g} dB")]),
+               plot_nf(noise, model_nf), plot_trim(search),
                plot_compression(compression, p1db, points)]
     for path in written + [layout]:
         size = path.stat().st_size
