@@ -16,7 +16,7 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tickpulse import bias, netlist, pulse, rf, tone, trim     # noqa: E402
+from tickpulse import bias, model, netlist, pulse, rf, tone, trim  # noqa: E402
 from tickpulse.ngspice import Session, SimulationError         # noqa: E402
 
 CURVE_SWEEP = (2.5e9, 5.5e9, 61)
@@ -55,6 +55,14 @@ SETTLED_NODES = ("v(xlna.core_p)", "v(xlna.core_n)", "v(xlna.xcore.drainp)",
 # =============================================================================
 # Run folder and deck
 # =============================================================================
+
+def centre_index(frequency_hz):
+    """Index of 4 GHz in a sweep, which must hold it."""
+    index = int(np.argmin(np.abs(frequency_hz - CENTRE_HZ)))
+    if abs(frequency_hz[index] - CENTRE_HZ) > 1e3:
+        raise SimulationError("4 GHz is not on the sweep's grid")
+    return index
+
 
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
@@ -391,10 +399,7 @@ def bench_noise():
     if not np.all((total > source) & (source > 0)):
         raise SimulationError("output noise not above the source share")
     nf = 10 * np.log10((total - source + standard) / standard)
-    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    if abs(frequency[centre] - CENTRE_HZ) > 1e3:
-        raise SimulationError("4 GHz is not on the noise grid")
-    print(f"nf_db = {nf[centre]:.4f}")
+    print(f"nf_db = {nf[centre_index(frequency)]:.4f}")
     np.savetxt(bench.env["dir"] / "nf_curve.csv", np.column_stack([frequency, nf]),
                delimiter=",", header="frequency_hz,nf_db", comments="")
 
@@ -500,7 +505,7 @@ def bench_power_sweep():
         print(f"small_signal_{name}_db = {bench.gain_db()[1][0]:.4f}")
         gains = []
         for power in SWEEP_DBM[name]:
-            source_v = np.sqrt(8 * 100 * 1e-3 * 10 ** (power / 10))
+            source_v = float(model.dbm_to_source_v(power))
             bench.powered_transient(code, low_range, source_v, f"2p {SWEEP_STOP_S:.3e} 0 2p")
             time = np.real(bench.session.vector("time"))
             out = np.real(bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)"))
@@ -525,7 +530,7 @@ def bench_touchstone():
                  f"{bench.env['vdd']:g} V, {bench.env['temp']:g} C, schematic")
         path = rf.write_mixed_mode(network, bench.env["dir"] / f"tickpulse_{name}_{corner}", title)
         differential, _ = rf.mixed_mode(network)
-        centre = int(np.argmin(np.abs(network.f - CENTRE_HZ)))
+        centre = centre_index(network.f)
         print(f"sdd21_{name}_db = {differential.s_db[centre, 1, 0]:.4f}")
         print(f"touchstone_{name}_points = {network.f.size}")
         if not path.is_file():

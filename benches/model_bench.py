@@ -16,17 +16,17 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lna_bench                                               # noqa: E402
-from lna_bench import CENTRE_HZ, Bench                         # noqa: E402
-from tickpulse import model, rf, tone, trim              # noqa: E402
+from lna_bench import CENTRE_HZ, Bench, centre_index          # noqa: E402
+from tickpulse import model, rf, tone, trim                    # noqa: E402
 from tickpulse.ngspice import SimulationError                  # noqa: E402
 
 # Z runs, with 4 GHz on the grid
 Z_SWEEP = "lin 57 1e9 8e9"
 NOISE_SWEEP = "lin 7 3.1e9 4.9e9"
 
-# Noiseless terminations across the input as (rterm, cterm). A 1 F cterm
-# with 1 Tohm in series left the passive input block 3.5% from reciprocal at
-# 4 GHz, from the spread of the matrix entries, so the block cap is 1 nF.
+# Noiseless terminations across the input as (rterm, cterm). The 1 nF block
+# cap adds under 0.06 ohm of reactance in the band, and the noise runs record
+# the termination with it.
 BLOCK_FARAD = 1e-9
 TERMINATIONS = {"short": (0.1, BLOCK_FARAD), "resistor": (100.0, BLOCK_FARAD),
                 "reactance": (0.1, 0.4e-12), "open": (1e12, BLOCK_FARAD)}
@@ -43,9 +43,6 @@ SOURCE_OHM = 100.0
 
 # Largest differential peak at each block input, past the 1 dB point
 LARGEST_INPUT_V = {"core_high": 0.25, "core_low": 0.6, "follower": 1.2}
-
-MIXER_OHM = 200.0
-MIXER_FARAD = 75e-15
 
 BLOCKS = {
     "input": {"deck": "model_input.sp", "ports": (("tee_p", "tee_n"), ("gate_p", "gate_n")),
@@ -88,10 +85,6 @@ def write_envelope(folder):
 def loaded_input(z, load):
     """Input impedance of a two-port with its output loaded."""
     return z[0, 0] - z[0, 1] * z[1, 0] / (z[1, 1] + load)
-
-
-def mixer_load(frequency_hz):
-    return 1 / (1 / MIXER_OHM + 2j * np.pi * frequency_hz * MIXER_FARAD)
 
 
 # =============================================================================
@@ -143,10 +136,10 @@ class BlockBench(Bench):
         """Output noise PSD at the open output for each termination."""
         self.load()
         self.check_bias()
+        output = ",".join(self.ports[1])
         rows = []
         for termination, (rterm, cterm) in TERMINATIONS.items():
             self.terminate(rterm, cterm)
-            output = ",".join(self.ports[1])
             frequency, psd = self.noise_spectrum(f"v({output})", "iport1", NOISE_SWEEP)
             source = rterm + 1 / (2j * np.pi * frequency * cterm)
             for each, zs, value in zip(frequency, source, psd):
@@ -189,20 +182,18 @@ class BlockBench(Bench):
         return rows
 
 
-def write_z(folder, name, frequency, z):
-    header = ["frequency_hz"] + [f"z{row}{column}_{part}" for row in (1, 2) for column in (1, 2)
-                                 for part in ("re", "im")]
+def run_block(block, label, code, low_range=False):
+    """Settled check, Z and noise runs of one block, written for the model.
+    Returns its Z at 4 GHz and all of its Z."""
+    block.check_settled(label, code, low_range)
+    frequency, z = block.z_parameters()
+    # entries in the order of the model's reader
     rows = [[f"{each:.6e}"] + [f"{value:.6e}" for row in matrix for entry in row
                                for value in (entry.real, entry.imag)]
             for each, matrix in zip(frequency, z)]
-    write_rows(folder / f"{name}_z.csv", header, rows)
-
-
-def at_centre(frequency, z):
-    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    if abs(frequency[index] - CENTRE_HZ) > 1e3:
-        raise SimulationError("4 GHz is not on the Z grid")
-    return z[index]
+    write_rows(block.env["dir"] / f"{label}_z.csv", model.Z_COLUMNS, rows)
+    write_rows(block.env["dir"] / f"{label}_noise.csv", model.NOISE_COLUMNS, block.output_noise())
+    return z[centre_index(frequency)], z
 
 
 # =============================================================================
@@ -224,46 +215,27 @@ def main():
     session = whole.session
 
     # input network, range free
-    block = BlockBench("input", session)
-    block.check_settled("input", code)
-    frequency, z = block.z_parameters()
+    _, z = run_block(BlockBench("input", session), "input", code)
     # a passive block must come out reciprocal
     asymmetry = float(np.max(np.abs(z[:, 0, 1] - z[:, 1, 0]) / np.abs(z[:, 1, 0])))
     print(f"input_reciprocity = {asymmetry:.3g}")
     if not asymmetry < RECIPROCITY:
         raise SimulationError(f"input block Z12 and Z21 differ by {asymmetry:.2%}")
-    write_z(folder, "input", frequency, z)
-    write_rows(folder / "input_noise.csv",
-               ["frequency_hz", "termination", "zs_re", "zs_im", "out_psd_v2hz"],
-               block.output_noise())
 
     # follower into the mixer port
     block = BlockBench("follower", session)
-    block.check_settled("follower", code)
-    frequency, z = block.z_parameters()
-    write_z(folder, "follower", frequency, z)
-    write_rows(folder / "follower_noise.csv",
-               ["frequency_hz", "termination", "zs_re", "zs_im", "out_psd_v2hz"],
-               block.output_noise())
-    follower_z = at_centre(frequency, z)
-    mixer = mixer_load(CENTRE_HZ)
-    write_rows(folder / "follower_levels.csv", ["input_v", "output_v"],
-               block.levels(code, False, LARGEST_INPUT_V["follower"], mixer,
-                            loaded_input(follower_z, mixer)))
+    follower_z, _ = run_block(block, "follower", code)
+    mixer = complex(model.load_impedance(CENTRE_HZ))
+    follower_input = loaded_input(follower_z, mixer)
+    write_rows(folder / "follower_levels.csv", model.LEVEL_COLUMNS,
+               block.levels(code, False, LARGEST_INPUT_V["follower"], mixer, follower_input))
 
     # core into the follower's input, each range
-    follower_input = loaded_input(follower_z, mixer)
     block = BlockBench("core", session)
     for name, low_range in (("high", False), ("low", True)):
         label = f"core_{name}"
-        block.check_settled(label, code, low_range)
-        frequency, z = block.z_parameters()
-        write_z(folder, label, frequency, z)
-        write_rows(folder / f"{label}_noise.csv",
-                   ["frequency_hz", "termination", "zs_re", "zs_im", "out_psd_v2hz"],
-                   block.output_noise())
-        core_z = at_centre(frequency, z)
-        write_rows(folder / f"{label}_levels.csv", ["input_v", "output_v"],
+        core_z, _ = run_block(block, label, code, low_range)
+        write_rows(folder / f"{label}_levels.csv", model.LEVEL_COLUMNS,
                    block.levels(code, low_range, LARGEST_INPUT_V[label], follower_input,
                                 loaded_input(core_z, follower_input)))
 
