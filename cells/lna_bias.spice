@@ -9,11 +9,15 @@
 * Beta multiplier
 * ----------------------------------------------------------------------------
 
+* Each multi-finger device is one drawn finger with m, so that it carries
+* the outer fringe of every finger (the kit divides it by ng) and the
+* junction areas of a finger between shared diffusions.
+
 * NMOS pair
-xmn1       reference_drain ngate           vss             vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ 28 uA/um, gm/ID 9 and VGS 0.64 V from the table, two fingers against offset
-xmn3       ngate           vcas            reference_drain vss             sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ copy of M2r at the same density, so MN1 sees the Vds of M1
-xmn2       wide_drain      ngate           wide_source     vss             sg13_lv_nmos  w=48u    l=0.13u  ng=16  $ K = 8 in 3 um fingers as MN1, a larger drop on Rref against offset
-xmn4       pgate           vcas            wide_drain      vss             sg13_lv_nmos  w=48u    l=0.13u  ng=16  $ equal Vds on MN1 and MN2 against DIBL
+xmn1       reference_drain ngate           vss             vss             sg13_lv_nmos  w=3u     l=0.13u  m=2    as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 28 uA/um, gm/ID 9 and VGS 0.64 V from the table, two fingers against offset
+xmn3       ngate           vcas            reference_drain vss             sg13_lv_nmos  w=3u     l=0.13u  m=2    as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ copy of M2r at the same density, so MN1 sees the Vds of M1
+xmn2       wide_drain      ngate           wide_source     vss             sg13_lv_nmos  w=3u     l=0.13u  m=16   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ K = 8 in 3 um fingers as MN1, a larger drop on Rref against offset
+xmn4       pgate           vcas            wide_drain      vss             sg13_lv_nmos  w=3u     l=0.13u  m=16   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ equal Vds on MN1 and MN2 against DIBL
 
 * The cascodes above hold MN1 and MN2 at equal Vds. Without them the Vds
 * mismatch follows the supply, and gm x R fell a further 0.9 dB at ss_cold.
@@ -22,8 +26,8 @@ xrref      wide_source     vss             vss                             rsil 
 * PMOS mirror
 * PMOS fingers stay at 3 um in every mirror and leg. Fingers wider than about
 * 16 um get a different threshold in this model and break the ratios.
-xmp1       ngate           pgate           vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ eight units, long L keeps the mirror error below 4% at 1.08 and 1.32 V
-xmp2       pgate           pgate           vdd             vdd             sg13_lv_pmos  w=120u   l=1u     ng=40  $ eight units, gm/ID 10 from the operating point (table is at L = 0.13 um)
+xmp1       ngate           pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=40   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ eight units, long L keeps the mirror error below 4% at 1.08 and 1.32 V
+xmp2       pgate           pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=40   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ eight units, gm/ID 10 from the operating point (table is at L = 0.13 um)
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -69,31 +73,31 @@ xoff0      leg0            trim0           vdd             vdd             sg13_
 * A unit is 7 fingers, so code 15 over code 0 is (60 + 105) / 60 = 2.75. The
 * span reaches 1 dB past 13 dB at both ends at every process, and the first
 * step, the largest, stays under 0.5 dB. Every finger stays 3 um wide.
-xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=180u   l=1u     ng=60  $ 8.6 units
-xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=168u   l=1u     ng=56  $ 8 units
-xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=84u    l=1u     ng=28  $ 4 units
-xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=42u    l=1u     ng=14  $ 2 units
-xleg0      vbias           leg0            vdd             vdd             sg13_lv_pmos  w=21u    l=1u     ng=7   $ 1 unit
+xbase      vbias           pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=60   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 8.6 units
+xleg3      vbias           leg3            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=56   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 8 units
+xleg2      vbias           leg2            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=28   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 4 units
+xleg1      vbias           leg1            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=14   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 2 units
+xleg0      vbias           leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=7    as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 1 unit
 
 * ----------------------------------------------------------------------------
 * Replica
 * ----------------------------------------------------------------------------
 
-xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=27.5u  l=0.13u  ng=5   $ M2 / 16, bulk on source as in the core
+xm2r       vbias           vcas            replica_mid     replica_mid     sg13_lv_nmos  w=5.5u   l=0.13u  m=5    as=1.045p ad=1.045p ps=5.88u pd=5.88u  $ M2 / 16, bulk on source as in the core
 xisorep    replica_mid     vdd             vss                             isolbox       w=8u     l=6u            $ isolation well of M2r, estimated
-xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=25.6u  l=0.13u  ng=8   $ M1 / 15.25 in the same 3.2 um fingers
+xm1r       replica_mid     vbias           vss             vss             sg13_lv_nmos  w=3.2u   l=0.13u  m=8    as=0.608p ad=0.608p ps=3.58u pd=3.58u  $ M1 / 15.25 in the same 3.2 um fingers
 
 * ----------------------------------------------------------------------------
 * References
 * ----------------------------------------------------------------------------
 
 * bleed reference
-xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=12u    l=0.13u  ng=4   $ 0.45 I_rep, so the core bleed runs at a quarter of M1
-xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=8u     l=0.2u   ng=4   $ four units of the core bleed (2 um, 0.2 um)
+xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=3u     l=0.13u  m=4    as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 0.45 I_rep, so the core bleed runs at a quarter of M1
+xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=2u     l=0.2u   m=4    as=0.38p ad=0.38p ps=2.38u pd=2.38u  $ four units of the core bleed (2 um, 0.2 um)
 
 * follower sink reference
-xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=72u    l=1u     ng=24  $ 4.8 units, 94 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ VDS,sat 0.2 V, 2 um fingers copied 61 times per side, matches like 10 um at gm/ID 15
+xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=24   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 4.8 units, 94 uA at tt
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=2u     l=0.13u  m=2    as=0.38p ad=0.38p ps=2.38u pd=2.38u  $ VDS,sat 0.2 V, 2 um fingers copied 61 times per side, matches like 10 um at gm/ID 15
 
 * cascode reference
 * vcas tracks VGS2 + VDS1. The trimmed legs are copied at a seventh in single
@@ -102,10 +106,10 @@ xsfn       vsfn            vsfn            vss             vss             sg13_
 * which sits in triode at the target VDS1 (0.27 V at tt and code 8).
 * The start-up senses the diode node (cascode_foot), and rppd with the vcas
 * decoupling filters the reference noise off the cascode gates.
-xcasbase   cascode_foot    pgate           vdd             vdd             sg13_lv_pmos  w=24u    l=1u     ng=8   $ base / 7
-xcasleg3   cascode_foot    leg3            vdd             vdd             sg13_lv_pmos  w=24u    l=1u     ng=8
-xcasleg2   cascode_foot    leg2            vdd             vdd             sg13_lv_pmos  w=12u    l=1u     ng=4
-xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_lv_pmos  w=6u     l=1u     ng=2
+xcasbase   cascode_foot    pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=8    as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ base / 7
+xcasleg3   cascode_foot    leg3            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=8    as=0.57p ad=0.57p ps=3.38u pd=3.38u
+xcasleg2   cascode_foot    leg2            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=4    as=0.57p ad=0.57p ps=3.38u pd=3.38u
+xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=2    as=0.57p ad=0.57p ps=3.38u pd=3.38u
 xcasleg0   cascode_foot    leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     ng=1
 xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=3.9u   l=0.13u  ng=1   $ M2 / 113 in width, bulk on source
 xisocas    cascode_mid     vdd             vss                             isolbox       w=6u     l=6u            $ isolation well of M2c, estimated

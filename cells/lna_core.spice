@@ -27,21 +27,25 @@ xrbn    vbias     gaten     vss       rhigh         w=0.5u    l=10u
 * Cascode pair
 * ----------------------------------------------------------------------------
 
+* Each multi-finger device is one drawn finger with m, so that it carries
+* the outer fringe of every finger (the kit divides it by ng) and the
+* junction areas of a finger between shared diffusions.
+
 * M1 7.8 mA at code 8 (tt), gm/ID 10.4, 15.25 times the replica
-xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=390.4u  l=0.13u  ng=122
-xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=390.4u  l=0.13u  ng=122
+xm1p    drainp    gatep     vss       vss           sg13_lv_nmos  w=3.2u    l=0.13u  m=122  as=0.608p ad=0.608p ps=3.58u pd=3.58u
+xm1n    drainn    gaten     vss       vss           sg13_lv_nmos  w=3.2u    l=0.13u  m=122  as=0.608p ad=0.608p ps=3.58u pd=3.58u
 
 * M2 in an isolated p-well with its bulk on the source, even fingers so that
 * every drain is shared. Its width is set by VGS2, not by out_core. VGS2 and
 * the VDS that M1 needs must fit under vcas, which stays 0.15 V below vdd at
 * ss_hot and code 15 and clips 0.11 V below vdd at ss_cold. At 400 um M1 kept
 * only 43 mV above VDS,sat at ss_cold and code 13.
-xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=440u    l=0.13u  ng=110
-xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=440u    l=0.13u  ng=110
+xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=4u      l=0.13u  m=110  as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=4u      l=0.13u  m=110  as=0.76p ad=0.76p ps=4.38u pd=4.38u
 
 * isolation wells of M2, as drawn
-xiso2p  drainp    vdd       vss                     isolbox       w=14.9u   l=60.5u
-xiso2n  drainn    vdd       vss                     isolbox       w=14.9u   l=60.5u
+xiso2p  drainp    vdd       vss                     isolbox       w=17.25u  l=60.5u
+xiso2n  drainn    vdd       vss                     isolbox       w=17.25u  l=60.5u
 
 * vcas decoupling, bottom plate on vss
 xccas   vcas      vss       cap_cmim                w=52u     l=52u
@@ -58,8 +62,8 @@ xrln    outn      ldn       vss       rsil          w=4u      l=32u
 * share held out_core up with a longer RL, but left the bleed at the edge of
 * saturation at tt, where its 2.9 mS of output conductance and 100 fF held
 * the core gain 1.5 dB lower.
-xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=72u     l=0.2u   ng=36
-xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=72u     l=0.2u   ng=36
+xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=2u      l=0.2u   m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=2u      l=0.2u   m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u
 
 * ----------------------------------------------------------------------------
 * Shunt feedback
@@ -83,8 +87,8 @@ xrlln   outn      loadtopn  vss       rsil          w=2u      l=40u
 xclp    loadtopp  loadswp   cap_cmim                w=14u     l=14u
 xcln    loadtopn  loadswn   cap_cmim                w=14u     l=14u
 
-xmslp   loadswp   rangeon   vss       vss           sg13_lv_nmos  w=28u     l=0.13u  ng=7
-xmsln   loadswn   rangeon   vss       vss           sg13_lv_nmos  w=28u     l=0.13u  ng=7
+xmslp   loadswp   rangeon   vss       vss           sg13_lv_nmos  w=4u      l=0.13u  m=7    as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xmsln   loadswn   rangeon   vss       vss           sg13_lv_nmos  w=4u      l=0.13u  m=7    as=0.76p ad=0.76p ps=4.38u pd=4.38u
 xrhlp   loadswp   vss       vss       rhigh         w=0.5u    l=20u
 xrhln   loadswn   vss       vss       rhigh         w=0.5u    l=20u
 
@@ -99,8 +103,8 @@ xrflp   outp      fbtopp    vss       rppd          w=3u      l=0.5u
 xrfln   outn      fbtopn    vss       rppd          w=3u      l=0.5u
 xcfap   fbtopp    fbswp     cap_cmim                w=22u     l=22u
 xcfan   fbtopn    fbswn     cap_cmim                w=22u     l=22u
-xmsfp   fbswp     rangeon   fbbotp    vss           sg13_lv_nmos  w=60u     l=0.13u  ng=15
-xmsfn   fbswn     rangeon   fbbotn    vss           sg13_lv_nmos  w=60u     l=0.13u  ng=15
+xmsfp   fbswp     rangeon   fbbotp    vss           sg13_lv_nmos  w=4u      l=0.13u  m=15   as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xmsfn   fbswn     rangeon   fbbotn    vss           sg13_lv_nmos  w=4u      l=0.13u  m=15   as=0.76p ad=0.76p ps=4.38u pd=4.38u
 xcfbp   gatep     fbbotp    cap_cmim                w=22u     l=22u
 xcfbn   gaten     fbbotn    cap_cmim                w=22u     l=22u
 
@@ -117,23 +121,7 @@ xrhfbn  fbbotn    vss       vss       rhigh         w=0.5u    l=20u
 * second stage drives about 0.2 pF of switch gates
 xmbn1   rangeb    range_lo  vss       vss           sg13_lv_nmos  w=1u      l=0.13u  ng=1
 xmbp1   rangeb    range_lo  vdd       vdd           sg13_lv_pmos  w=2u      l=0.13u  ng=1
-xmbn2   rangeon   rangeb    vss       vss           sg13_lv_nmos  w=4u      l=0.13u  ng=2
-xmbp2   rangeon   rangeb    vdd       vdd           sg13_lv_pmos  w=8u      l=0.13u  ng=4
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* cap_cmim bottom plates at 10% of each cap, until the core is extracted
-xcp1p   gatep     vss       cparasitic              c=154f
-xcp1n   gaten     vss       cparasitic              c=154f
-xcpfp   feedp     vss       cparasitic              c=73f
-xcpfn   feedn     vss       cparasitic              c=73f
-xcplp   loadswp   vss       cparasitic              c=29f
-xcpln   loadswn   vss       cparasitic              c=29f
-xcpfap  fbswp     vss       cparasitic              c=73f
-xcpfan  fbswn     vss       cparasitic              c=73f
-xcpfbp  fbbotp    vss       cparasitic              c=73f
-xcpfbn  fbbotn    vss       cparasitic              c=73f
+xmbn2   rangeon   rangeb    vss       vss           sg13_lv_nmos  w=2u      l=0.13u  m=2    as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xmbp2   rangeon   rangeb    vdd       vdd           sg13_lv_pmos  w=2u      l=0.13u  m=4    as=0.38p ad=0.38p ps=2.38u pd=2.38u
 
 .ends lna_core

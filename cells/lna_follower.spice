@@ -26,6 +26,10 @@
 * that its conductance at the gate holds the input resistance positive. The
 * stopper noise lies in series with the gate, so it is kept at 33 ohm.
 
+* Each multi-finger device is one drawn finger with m, so that it carries
+* the outer fringe of every finger (the kit divides it by ng) and the
+* junction areas of a finger between shared diffusions.
+
 *==============================================================================
 * Positive side
 *==============================================================================
@@ -37,12 +41,12 @@ xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns wit
 xrsp   gate_ac_p  gate_p     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its noise was 12% of the output at ss_hot at 100 ohm
 
 * follower
-xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
+xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=2u    l=0.13u  m=56   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
 xisop  outp  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
 
 * sink and boost
-xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
-xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
+xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=86   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 43 copies of the vsfn diode, 4.1 mA
+xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 18 copies, 1.7 mA, gate on the opposite output
 xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
 xcxbp  outn       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
@@ -58,12 +62,12 @@ xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns wit
 xrsn   gate_ac_n  gate_n     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its noise was 12% of the output at ss_hot at 100 ohm
 
 * follower
-xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=112u  l=0.13u  ng=56   ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
+xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=2u    l=0.13u  m=56   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
 xison  outn  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
 
 * sink and boost
-xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=172u  l=0.13u  ng=86   ; 43 copies of the vsfn diode, 4.1 mA
-xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=72u   l=0.13u  ng=36   ; 18 copies, 1.7 mA, gate on the opposite output
+xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=86   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 43 copies of the vsfn diode, 4.1 mA
+xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 18 copies, 1.7 mA, gate on the opposite output
 xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
 xcxbn  outp       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxn   vsfn       gate_x_n   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
