@@ -11,7 +11,7 @@ CROSSING_CORNERS := ff_hot_lowr ff_hot_highr ss_cold_highr tt_hot_low ss_hot_hig
 CROSSING_BENCHES := gain flatness range s11 noise stability startup startup_loaded
 JOBS             ?= 4
 
-.PHONY: all venv gmid layout lvs-kit picture test typical corners plots datasheet-table crossings power-sweep \
+.PHONY: all venv gmid layout extract picture test typical corners plots datasheet-table crossings power-sweep \
         touchstone signoff \
         check clean
 
@@ -36,10 +36,12 @@ layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.py layout/pcells.py cells/lna_core.spice | .venv/.installed
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON) layout/lna_core.py
 
-# Kit KLayout LVS of the drawn core, with the isolated wells checked by geometry.
-# It stands in for the sign-off LVS, which cannot read the isolbox.
-lvs-kit: layout
-	$(PYTHON) layout/lvs.py
+# Own extraction of the drawn core, Magic's netlist with its fingers folded and
+# the isolation wells that Magic cannot extract added
+extract: build/layout/lna_core.extracted.spice
+
+build/layout/lna_core.extracted.spice: build/layout/lna_core.gds layout/extract.py layout/extract.toml cells/lna_core.spice
+	$(PYTHON) layout/extract.py
 
 picture: doc/lna_core_layout.png
 
@@ -97,12 +99,12 @@ touchstone: venv
 	ls build/touchstone/*.ts
 
 # every configuration in signoff/, whole
-signoff: venv layout
+signoff: venv extract
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; \
 	done
 
-check: test lvs-kit signoff
+check: test signoff
 
 clean:
 	rm -rf build
