@@ -8,6 +8,11 @@
 .include benches/fixture.spice
 .include cells/lna_top.spice
 
+* The drawn core comes from the configuration. The bias and follower stay
+* schematics, so the deck brings them itself.
+.include cells/lna_bias.spice
+.include cells/lna_follower.spice
+
 * source, 100 ohm differential, through bias tees and the gate inductors of
 * lna_top (Lg and Lload here must follow that file)
 vacp     src_p  0      dc 0 ac 0.5

@@ -486,6 +486,12 @@ def bench_tran():
     time = np.real(bench.session.vector("time"))
     out = np.real(bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)"))
     print(f"points = {time.size}")
+
+    # waveform kept in the run folder for reading
+    core_common = np.real(bench.session.vector("v(xlna.core_p)") + bench.session.vector("v(xlna.core_n)")) / 2
+    range_pin = np.real(bench.session.vector("v(range_lo)"))
+    np.savetxt(bench.env["dir"] / "tran_wave.csv", np.column_stack([time, out, core_common, range_pin]),
+               delimiter=",", header="time_s,out_v,core_common_v,range_lo_v", comments="", fmt="%.6e")
     keep = time > starts[0] - 10e-9
     found, lag = pulse.amplitudes(time[keep], out[keep], starts, CARRIER_HZ, SIGMA_S)
     ranges = ["high"] * 8 + ["low"] * 8 + ["high"] * 8
