@@ -234,3 +234,134 @@ at the five locked corners unless the row says otherwise.
      - The temperature law in the plan was corrected, and gm x RL is
        printed.
      - gain bench (gm_rl)
+
+4 Review after the drawn core
+=============================
+
+The revised circuit and its first drawn core were read as netlists and
+layout and run beyond CI, once on the schematic and once on an extraction of
+the drawn core made through signoff's ``extracted`` route. Findings 21 to 29
+were measured there, and findings 30 to 34 came from a review of the revised
+plan by hand calculation. The table gives each finding with its fix and the
+run or test that covers it. A finding whose fix is a change of the circuit
+is still open, because the drawn core was first brought onto the extraction
+with no circuit size changed beyond what the layout needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - serious
+     - Three of the four items listed as faults of signoff were not. pex
+       names its own route for the isolbox (the project's netlist under
+       ``extracted``), which passes, the models configuration takes the
+       same key, and the core's own row went unmeasured only because the
+       analog configuration listed the undrawn blocks with no layout.
+     - ``layout/extract.py`` writes the project's own extraction, named as
+       ``extracted`` in both configurations. The analog configuration lists
+       lna_core alone, and its bench includes the other two schematics.
+     - pex and spec of ``signoff/lna_core.toml``, every row of
+       ``signoff/tickpulse.toml``
+   * - 22
+     - serious
+     - Magic put 134 fF of wiring on each core output and 213 fF on each
+       cascode node, against 30 fF and nothing estimated. On that
+       extraction the tt picker ran out of code (12.55 dB at code 15).
+     - The core is drawn again with explicit straps to at most 90 fF and
+       180 fF. The gain reserve is open (the trim rows in the pending
+       list).
+     - wiring printed by ``make extract``, gain bench search on the
+       extraction
+   * - 23
+     - serious
+     - On the extraction at ss_hot_rc, ``op`` stopped with "timestep too
+       small" in the input ESD diode, so the gain, flatness and noise
+       benches failed there.
+     - Newton from zero needed more than ngspice's 100 iterations there,
+       every fallback gave up, and the transient op ran the diode to NaN.
+       ``itl1=400`` in both configurations. The operating-point check
+       is unchanged.
+     - gain, flatness and noise at ss_hot_rc on the extraction
+   * - 24
+     - serious
+     - The core gain over temperature follows the Q of the tank formed by
+       Lload and out_core (m about 1.2), not gm x RL (12.13 and 15.88 dB
+       at ss and 1.08 V, 85 and -20 C, with gm x RL 4.43 and 4.32).
+     - Open. A designed load at m near 0.41 is to be compared with the
+       tank on the extraction (shunt_peaking in the pending list).
+     - none yet
+   * - 25
+     - serious
+     - Margins on the schematic were nearly nil (0.10 dB of gain, 0.09 dB
+       of range step, 2.7 mV of cascode headroom).
+     - Open. The README gives each row's margin on the extraction.
+     - README results table
+   * - 26
+     - minor
+     - The layout script carried a general maze router, whose routes crossed
+       half the core's width.
+     - Explicit placement and straps, no router.
+     - ``layout/lna_core.py``, wiring printed by ``make extract``
+   * - 27
+     - serious
+     - Each isolation well puts about 0.55 pF of junction on its cascode
+       node. M2 in the substrate would need about 50 mV more VGS, which the
+       vcas reserve lacks.
+     - The wells stay, and the trade is recorded.
+     - none yet
+   * - 28
+     - serious
+     - Magic writes every finger as a device (596 against 14), and the
+       unfolded extraction took the gain bench from 80 s to 7 minutes.
+     - Identical parallel fingers are folded into one instance with m. The
+       kit scales each mismatch draw with m x w x l.
+     - ``tests/test_extract.py`` (folded against unfolded in an AC run),
+       CI time in the README
+   * - 29
+     - serious
+     - One device with the summed width and ng is not its fingers: the kit
+       divides the outer fringe by ng (115 fF against 75 fF of gate-drain
+       capacitance on M1 at tt).
+     - The extraction keeps the drawn fingers, and every multi-finger
+       device in cells/ is one drawn finger with m.
+     - gain bench on the schematic and on the extraction
+   * - 30
+     - serious
+     - The first NF budget left the follower 15% of the output noise at
+       ss_hot, which gives 4.5 to 4.8 dB.
+     - Open. Every contributor is to get a line of the noise split.
+     - none yet
+   * - 31
+     - serious
+     - out_core cannot be 0.55 pF with M2 at 440 um. M2's drain strips
+       alone give 70 to 90 fF of Magic wiring.
+     - Wiring budgets of 90 and 180 fF. Counting out_core item by item is
+       open.
+     - wiring printed by ``make extract``
+   * - 32
+     - serious
+     - A load at m near 0.41 sits near omega^2 L C = 1/2 at 4 GHz, where its
+       gain follows gm / (omega C), about 2.8 dB of drift over temperature.
+     - Open, with finding 24.
+     - none yet
+   * - 33
+     - serious
+     - Taking the isolbox nets from the schematic would pass a ring
+       strapped to out_core, and a slip that dropped 440 fF of wiring would
+       still leave more than half of Magic's capacitance.
+     - The nets of each well and ring are read from Magic's extraction of
+       the same GDS, and Magic's capacitors are kept as written.
+     - ``tests/test_extract.py``: ring on out_core, smaller, missing and
+       extra wells, a dropped capacitor
+   * - 34
+     - serious
+     - With RL_lo in rsil the range step follows 1/(omega C R_lo), 8.3 to
+       11.4 dB over ss_hot_rc and ff_cold by hand.
+     - Open. RL_lo is to move to rppd.
+     - range_step at the five corners
