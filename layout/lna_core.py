@@ -648,7 +648,12 @@ class Core:
         half.rect("Metal2", (high[0], high[1], high[2], bot_b[1] + 0.2))
         self.tap(half, low, "e")
 
-        # feedback Rf to Cf on Metal3
+        # feedback Rf to Cf on Metal3, 2 um above the Cfa landings that it
+        # passes (Rf no longer than Rf_lo rises on Metal2 to that height)
+        rise = max(0.0, fb_y + 2.0 - (feed[1] + feed[3]) / 2)
+        if rise:
+            half.rect("Metal2", (feed[0], feed[1], feed[2], feed[3] + rise))
+        feed = (feed[0], feed[1] + rise, feed[2], feed[3] + rise)
         via_array(half, "Via2", (feed[0] + 0.1, feed[1] + 0.06, feed[2] - 0.1, feed[3] - 0.06))
         half.rect("Metal3", (feed[0], feed[1] - 0.15, x_feed + LINE, feed[3] + 0.15))
         half.rect("Metal3", (x_feed, feed_f["e"][1], x_feed + LINE, feed[3] + 0.15))
