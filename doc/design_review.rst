@@ -75,9 +75,10 @@ every corner of the lock unless the row says otherwise.
      - Kind models runs no DRC, LVS or extraction.
      - A configuration of kind analog for the drawn core carries drc, lvs
        and pex.
-     - ``signoff/lna_core.toml``: drc passes, and lvs and pex stay open
-       because signoff cannot read the isolbox; ``make lvs-kit`` (the
-       kit's KLayout LVS) stands in and matches
+     - ``signoff/lna_core.toml``: drc and pex pass on the project's own
+       extraction (``make extract``); lvs stays open because signoff
+       cannot read the isolbox, and the match that ``signoff extract``
+       runs with the well check stands in
    * - 8
      - minor
      - A 5 ps maximum step over the whole transient gives 460,000 points,
@@ -285,8 +286,9 @@ with no circuit size changed beyond what the layout needed.
        benches failed there.
      - Newton from zero needed more than ngspice's 100 iterations there,
        every fallback gave up, and the transient op ran the diode to NaN.
-       ``itl1=400`` in both configurations. The operating-point check
-       is unchanged.
+       200, 400 and 1000 iterations converged on that extraction (vbias
+       0.621 V, core_p 0.957 V at code 3); ``itl1=400`` in both
+       configurations. The operating-point check is unchanged.
      - gain, flatness and noise at ss_hot_rc on the extraction
    * - 24
      - serious

@@ -6,7 +6,8 @@ Each failure met while the first cut was built is listed with its cause and
 its fix. The figures of section 1 come from scratch benches of each block,
 run while it was sized and not kept in the project. Those of sections 2 and 3
 come from the project's benches through ``signoff sim`` and ``signoff run``.
-Every figure is on the schematic.
+The figures of sections 1 to 6 are on the schematic, and those of section 7
+on the drawn core's extraction where it says so.
 
 1 Blocks
 ========
@@ -384,7 +385,8 @@ were run while each block was sized and are not kept in the project.
    * - signoff's LVS and pex cannot run on the core
      - Magic cannot extract the isolbox, and the schematic's isolbox is
        neither a subcircuit nor a device of the kit to signoff's LVS.
-     - Listed as open. The kit's KLayout LVS stands in (``make lvs-kit``).
+     - Listed as open. The kit's KLayout LVS stood in (``make lvs-kit``)
+       until the project's own extraction replaced it (section 7).
    * - The kit's KLayout LVS found no schematic circuit
      - Its reader took the ``x`` lines of kit devices as calls to empty
        subcircuits.
@@ -421,3 +423,103 @@ the schematic.
      - Every Z and noise run starts with ``op``, and the bench fails when
        the input block is more than 0.1% from reciprocal. The figure is
        now 6e-16 and the model is 0.012 dB from the circuit.
+
+7 Drawn core and its extraction
+===============================
+
+The failures below were met while the core was drawn again by explicit
+placement and brought onto its extraction. The figures of the first drawn
+core come from a scratch copy of it extracted through signoff's
+``extracted`` route. Those of the compact core come from ``make extract``
+and from ``signoff sim`` runs on commit bf9729a or on patched copies of
+commit 05b88ff, named in each entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 134 fF of wiring on each core output and 213 fF on each cascode
+       node (first drawn core), and the trim ran out of code at tt
+       (12.55 dB at code 15)
+     - A general maze router took its routes across half of the core's
+       468 um width.
+     - The core is drawn by explicit placement and straps: M2 in its wells
+       beside M1, each feedback and range part beside its node, the halves
+       mirrored. ``make extract`` gives 85.9 fF on each output and 174.1
+       and 173.7 fF on the cascode nodes, 1012 fF in all, in 309.0 x
+       149.6 um.
+   * - ``op`` stopped with "timestep too small" in the input ESD diode at
+       ss_hot_rc (first drawn core)
+     - Newton from zero needed more than ngspice's default 100 iterations
+       at code 3, gmin and source stepping gave up, and the transient op
+       then ran the diode to NaN.
+     - ``itl1=400`` in both configurations (200, 400 and 1000 iterations
+       converged there). The operating-point check of every bench is
+       unchanged. The gain bench at ss_hot_rc on the compact core converges
+       (``signoff sim signoff/tickpulse.toml gain --corner ss_hot_rc``).
+   * - The gain bench took 7 min 10 s at tt on the extraction against 80 s,
+       and a tran bench ran past 25 minutes
+     - Magic writes every finger as its own device (596 MOS instances
+       against 14 in the schematic).
+     - ``layout/extract.py`` folds identical parallel fingers into one
+       instance with m (625 devices into 63 on the compact core). The gain
+       at tt and code 15 was the same to 0.1 mdB, and the kit scales each
+       mismatch draw with m x w x l.
+   * - Fingers merged into one device with the summed width and ng moved
+       the gain at code 15 from 12.55 to 13.27 dB
+     - The kit divides the outer fringe capacitance by ng: 62 single
+       fingers of M1 carry 115 fF of gate-to-drain capacitance, one device
+       with ng of 62 carries 75 fF.
+     - Every multi-finger device in cells/ is written as its drawn finger
+       with m, so the schematic carries the fringe of the extraction.
+   * - With every finger's fringe, the gain at tt fell to 12.47 dB at code
+       15 and to 9.11 dB at ss_hot_rc, and the follower loses 2.58 and
+       3.91 dB there (gain bench at tt and ss_hot_rc on the extraction)
+     - The fringe of the follower's 178 fingers a side loads its input and
+       output, and that of M1 and M2 out_core, on top of the drawn wiring.
+       The schematic before the change gave 12.97 dB at code 12 at tt and
+       10.12 dB at ss_hot_rc.
+       No circuit size changed beyond what the layout needed.
+     - Open. The rows that the extraction breaks stand in the pending list
+       with their extracted figures; the margin recovery of the design
+       plan, section 11, is the next step.
+   * - signoff's LVS still stops at the isolbox
+     - The isolbox is neither a defined subcircuit nor a device of the kit
+       to it.
+     - ``make extract`` runs ``signoff extract`` on a generated copy of the
+       schematic without the isolbox lines, whose netgen match must report
+       "Circuits match uniquely", reads each well's size and nets from
+       Magic's extraction of the same GDS, and compares each resistor's
+       body net with the schematic.
+   * - Without the kit's KLayout LVS, a resistor body on the wrong net
+       would pass
+     - The kit's LVS compares each resistor's body net; the netgen match
+       leaves resistor bodies out.
+     - The body check of ``layout/extract.py``, with a test of a body on
+       another net. The kit LVS also reported device sizes that differ by
+       under 1% from the schematic, which the stand-in does not compare;
+       the extraction simulates the drawn sizes, so they reach every row.
+       ``layout/lvs.py`` was removed.
+   * - The planted missing-tie patch no longer applied to the compact core,
+       and a version that left out the middle top strip failed the
+       extraction's match ("port vss lacks 2 sg13_lv_nmos source/drain")
+     - The range buffer's NMOS sources reach vss through that strip, so
+       the fault's build stopped before the latch-up rule was read.
+     - The patch draws that strip as a bare Metal1 bar without its p+ tap.
+       In a patched copy the extraction passes and ``layout/rules.py``
+       counts 2 LU.b violations against 0 in the product.
+   * - The planted short-Rf patch (l = 0.5 um) failed the extraction's
+       match: Rf and Rf_lo came out in parallel ("rppd: 2 in the layout, 4
+       in the schematic")
+     - The feedback line to Cf runs on Metal3 at the height of Rf's far
+       end. With Rf as short as Rf_lo it ran through the Metal2-to-Metal5
+       landing of Cfa and joined feedp to fbtopp.
+     - The line is held 2 um above the Cfa landings, with a Metal2 riser
+       when Rf is short. The product's GDS is unchanged (an XOR of every
+       layer is empty), and in a patched copy the extraction passes and
+       the model's gain at tt is 4.78 dB (``signoff sim
+       signoff/tickpulse.toml model --corner tt``), so model_gain fails.
+

@@ -18,7 +18,12 @@ PENDING = ROOT / "signoff" / "pending"
 OUTPUT = ROOT / "doc" / "datasheet_table.rst"
 PENDING_OUTPUT = ROOT / "doc" / "datasheet_pending.rst"
 
-SOURCES = {"schematic": "schematic", "extracted": "extraction"}
+# signoff labels a row "layout" when every cell is simulated from its
+# extraction, and "schematic" when any cell is simulated from its schematic.
+# Where some cells are drawn, the second names the drawn ones. A layout rule
+# read off the drawn GDS by the project's own command is labelled
+# "configured".
+SOURCES = {"schematic": "schematic", "layout": "extraction", "configured": "drawn GDS"}
 VERDICT = re.compile(r"^(met|missed|measured|not measured)(?: on the (\w+))?( \(stretch\))?$")
 CELL_SPLIT = re.compile(r"(?<!\\)\|")
 
@@ -42,6 +47,9 @@ def configuration():
         with path.open("rb") as handle:
             data = tomllib.load(handle)
         corners += [corner["name"] for corner in data.get("corner", [])]
+        drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("extracted") or cell.get("layout")]
+        if drawn:
+            SOURCES["schematic"] = "extraction of " + ", ".join(drawn) + ", schematic of the rest"
         for row in data.get("spec", []):
             if "name" not in row or "about" not in row:
                 raise TableError(f"{shown(path)}: a [[spec]] lacks its name or about text")
