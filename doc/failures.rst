@@ -481,7 +481,7 @@ commit 05b88ff, named in each entry.
      - The fringe of the follower's 178 fingers a side loads its input and
        output, and that of M1 and M2 out_core, on top of the drawn wiring.
        The schematic before the change gave 12.97 dB at code 12 at tt and
-       10.12 dB at ss_hot_rc.
+       10.10 dB at ss_hot_rc (the sign-off run of commit 6415bbc).
        No circuit size changed beyond what the layout needed.
      - Open. The rows that the extraction breaks stand in the pending list
        with their extracted figures; the margin recovery of the design
