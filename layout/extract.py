@@ -17,7 +17,7 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tickpulse.netlist import _logical_lines    # noqa: E402
+from tickpulse.netlist import Device, NetlistError, instance, logical_lines, number    # noqa: E402
 
 TOP       = "lna_core"
 GDS       = ROOT / "build" / "layout" / "lna_core.gds"
@@ -46,81 +46,32 @@ WRITTEN = {**DEVICES, "isolbox": 3}
 # source-side parameters and their drain-side twins
 SWAP = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-
-
 class ExtractError(Exception):
     pass
 
 
+# shared reader, failing with ExtractError
 def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.strip().lower())
-    if match is None:
-        raise ExtractError(f"cannot read the value '{text}'")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    try:
+        return number(text)
+    except NetlistError as error:
+        raise ExtractError(str(error)) from None
 
 
-def micron(number):
-    return f"{number:.3f}".rstrip("0").rstrip(".") + "u"
+def read_instance(line, models):
+    try:
+        return instance(line, models)
+    except NetlistError as error:
+        raise ExtractError(str(error)) from None
+
+
+def micron(size):
+    return f"{size:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def shown(path):
     path = pathlib.Path(path)
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-# -----------------------------------------------------------------------------
-# Netlist lines
-# -----------------------------------------------------------------------------
-@dataclass
-class Device:
-    name:   str
-    nodes:  list
-    model:  str
-    params: list
-
-    def param(self, key):
-        for name, text in self.params:
-            if name == key:
-                return text
-        return None
-
-    @property
-    def count(self):
-        text = self.param("m")
-        if text is None:
-            return 1
-        number = value(text)
-        if number != int(number) or number < 1:
-            raise ExtractError(f"{self.name}: m={text} is no whole count")
-        return int(number)
-
-    def line(self, count=None):
-        params = [(name, text) for name, text in self.params if name != "m" or count is None]
-        if count is not None and count > 1:
-            params.append(("m", str(count)))
-        return " ".join([self.name, *self.nodes, self.model, *(f"{name}={text}" for name, text in params)])
-
-
-def instance(line, models):
-    words = re.sub(r"\s*=\s*", "=", line).split()
-    plain = [word for word in words if "=" not in word]
-    if len(plain) < 2 or any("=" in word for word in words[:len(plain)]):
-        raise ExtractError(f"cannot read the instance '{line}'")
-    model, nodes = plain[-1].lower(), plain[1:-1]
-    if model not in models:
-        raise ExtractError(f"{words[0]}: unknown model '{plain[-1]}'")
-    if len(nodes) != models[model]:
-        raise ExtractError(f"{words[0]}: {len(nodes)} nodes, {model} has {models[model]}")
-    params = []
-    for word in words[len(plain):]:
-        name, _, text = word.partition("=")
-        if not name or not text:
-            raise ExtractError(f"{words[0]}: cannot read '{word}'")
-        value(text)
-        params.append((name.lower(), text))
-    return Device(words[0], nodes, model, params)
 
 
 # -----------------------------------------------------------------------------
@@ -130,7 +81,7 @@ def instance(line, models):
 # are lost on the way, because the copy is built from joined lines.
 def schematic_copy(text, source=SCHEMATIC, top=TOP):
     kept, boxes, inside, closed = [], [], False, False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == top:
@@ -138,7 +89,7 @@ def schematic_copy(text, source=SCHEMATIC, top=TOP):
         elif keyword == ".ends" and inside:
             inside, closed = False, True
         elif inside and keyword.startswith("x") and "isolbox" in (word.lower() for word in words):
-            boxes.append(instance(line, {"isolbox": 3}))
+            boxes.append(read_instance(line, {"isolbox": 3}))
             continue
         kept.append(line)
     if not closed:
@@ -165,7 +116,7 @@ class Extraction:
 
 def read_extraction(text, top=TOP, models=DEVICES):
     subckt, devices, capacitors, floats, state = None, [], [], [], "before"
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if state == "before":
@@ -178,7 +129,7 @@ def read_extraction(text, top=TOP, models=DEVICES):
         elif keyword == ".ends":
             state = "after"
         elif keyword.startswith("x"):
-            devices.append(instance(line, models))
+            devices.append(read_instance(line, models))
         elif keyword.startswith("c"):
             if len(words) != 4:
                 raise ExtractError(f"cannot read the capacitor '{line}'")
@@ -637,7 +588,7 @@ def main():
 
     try:
         extraction, folded, rows, failures = extract(args.gds, args.out, args.schematic, work)
-    except (ExtractError, OSError, RuntimeError) as error:
+    except (ExtractError, NetlistError, OSError, RuntimeError) as error:
         print(f"extract.py: FAIL {error}")
         return 1
 

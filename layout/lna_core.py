@@ -13,6 +13,10 @@ from dataclasses import dataclass, field
 import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from tickpulse.netlist import Device, NetlistError, instance, number, ports, subcircuit    # noqa: E402
+
 NETLIST = os.path.join(ROOT, "cells", "lna_core.spice")
 PCELL_DIR = os.path.join(ROOT, "build", "layout", "pcells")
 OUTPUT = os.path.join(ROOT, "build", "layout", "lna_core.gds")
@@ -85,53 +89,40 @@ def sheet(layers):
 # -----------------------------------------------------------------------------
 # Netlist
 # -----------------------------------------------------------------------------
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NODES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rhigh": 3, "rppd": 3, "rsil": 3, "cap_cmim": 2, "isolbox": 3}
 
 
-@dataclass
-class Device:
-    name: str
-    kind: str
-    nodes: list
-    params: dict
-
+class Part(Device):
     def um(self, key):
-        match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", self.params[key].lower())
-        if not match:
-            fail(f"{self.name}: cannot read {key}={self.params[key]}")
-        return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) * 1e6
+        text = self.param(key)
+        if text is None:
+            fail(f"{self.name}: no {key}")
+        return number(text) * 1e6
 
     def fingers(self):
         """Drawn finger width, length and finger count."""
-        if "m" in self.params:
-            return self.um("w"), self.um("l"), int(self.params["m"])
-        count = int(self.params.get("ng", "1"))
+        if self.param("m") is not None:
+            return self.um("w"), self.um("l"), self.count
+        count = self.whole("ng")
         return self.um("w") / count, self.um("l"), count
 
 
 def read_netlist(path):
-    lines = []
-    for raw in open(path):
-        text = re.split(r"[;$]", raw)[0].strip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
-            lines.append(text)
-    inside, ports, devices = False, [], {}
-    for words in (line.split() for line in lines):
-        if words[0].lower() == ".subckt" and words[1] == "lna_core":
-            inside, ports = True, words[2:]
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside:
-            plain = [w for w in words[1:] if "=" not in w]
-            device = Device(words[0].lower(), plain[-1], plain[:-1], dict(w.split("=", 1) for w in words if "=" in w))
-            if NODES.get(device.kind) != len(device.nodes):
-                fail(f"{device.name}: no place in the layout for a {device.kind} on {len(device.nodes)} nodes")
-            devices[device.name] = device
-    if ports != PORTS:
-        fail(f"port list {' '.join(ports)} differs from {' '.join(PORTS)}")
+    with open(path) as handle:
+        text = handle.read()
+    devices = {}
+    try:
+        listed = ports(text, "lna_core")
+        for line in subcircuit(text, "lna_core"):
+            device = instance(line, NODES)
+            name = device.name.lower()
+            if name in devices:
+                fail(f"{name} is in the netlist twice")
+            devices[name] = Part(name, device.nodes, device.model, device.params)
+    except NetlistError as error:
+        fail(str(error))
+    if listed != PORTS:
+        fail(f"port list {' '.join(listed)} differs from {' '.join(PORTS)}")
     return devices
 
 
@@ -375,7 +366,7 @@ class Core:
     def mos(self, device, count=None):
         finger, length, fingers = device.fingers()
         count = count or fingers
-        return self.pcells.get("nmos" if device.kind == "sg13_lv_nmos" else "pmos",
+        return self.pcells.get("nmos" if device.model == "sg13_lv_nmos" else "pmos",
                                {"w": microns(finger * count), "l": microns(length), "ng": count})
 
     def tie_cell(self, length, height=1.0):
@@ -384,9 +375,9 @@ class Core:
     def resistor(self, frame, device, x, y, hang=False):
         """Resistor upward, its lower pad (upper, to hang) at height y; returns both Metal2 landings."""
         params = {"w": microns(device.um("w")), "l": microns(device.um("l"))}
-        if device.kind != "rsil":
+        if device.model != "rsil":
             params["b"] = 0
-        name = self.pcells.get(device.kind, params)
+        name = self.pcells.get(device.model, params)
         pads = sorted(self.pcells.shapes(name, "Metal1"), key=lambda b: b[1])
         pads = (pads[0], pads[-1])
         y -= (pads[hang][1] + pads[hang][3]) / 2
@@ -424,7 +415,7 @@ class Core:
         """One transistor on its own 2 um source bus at y = 0, drain bus above."""
         drain, gate, source, bulk = device.nodes
         row = Row([Unit(self.mos(device), drain, gate)])
-        nmos = device.kind == "sg13_lv_nmos"
+        nmos = device.model == "sg13_lv_nmos"
         width = draw_rows(frame, self.pcells, [row], 2.0, ("p" if nmos else "n") if tie and source == bulk else None)
         if not nmos:
             frame.rect("NWell", (-0.6, -1.4, width + 0.6, 1.0 + STRIP_DROP + row.finger + 0.31))
@@ -445,7 +436,7 @@ class Core:
         m1 = {side: self.device("xm1" + side) for side in "pn"}
         for device in m1.values():
             self.expect(device, None, None, "vss", "vss")
-        if m1["p"].params != m1["n"].params:
+        if dict(m1["p"].params) != dict(m1["n"].params):
             fail("xm1p and xm1n differ in size, which the common centroid cannot hold")
         count = m1["p"].fingers()[2]
         inner = count // 4

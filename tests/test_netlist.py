@@ -1,9 +1,9 @@
 # =============================================================================
-# test_netlist.py  Transistor lookup by nets tests
+# test_netlist.py  Netlist reader and transistor lookup tests
 # =============================================================================
 import pytest
 
-from tickpulse.netlist import NetlistError, ports, transistors
+from tickpulse.netlist import Device, NetlistError, instance, logical_lines, number, ports, transistors
 
 SCHEMATIC = """
 * core
@@ -76,3 +76,61 @@ def test_ports_join_continuation_lines():
 def test_ports_of_a_missing_subcircuit_fail():
     with pytest.raises(NetlistError, match="no subcircuit lna_bias"):
         ports(SCHEMATIC, "lna_bias")
+
+
+# -----------------------------------------------------------------------------
+# Lines, numbers and instances
+# -----------------------------------------------------------------------------
+def test_comments_go_and_continuations_join():
+    text = "* title\nxr a b vss  $ load\n* note\n+ rsil ; kit\n+ w=4u\n\nxc a b cap_cmim\n"
+    assert [line.split() for line in logical_lines(text)] == [["xr", "a", "b", "vss", "rsil", "w=4u"],
+                                                              ["xc", "a", "b", "cap_cmim"]]
+
+
+@pytest.mark.parametrize("suffix, scale", [("t", 1e12), ("g", 1e9), ("meg", 1e6), ("k", 1e3), ("", 1.0),
+                                           ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12),
+                                           ("f", 1e-15), ("a", 1e-18)])
+def test_every_suffix_in_either_case(suffix, scale):
+    for text in (f"2.5{suffix}", f"2.5{suffix.upper()}", f"2.5{suffix.capitalize()}"):
+        assert number(text) == pytest.approx(2.5 * scale, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, expected", [("1e-6", 1e-6), ("-3", -3.0), ("+.5u", 0.5e-6), ("4.", 4.0),
+                                            ("1.2E3k", 1.2e6), (" 7p ", 7e-12)])
+def test_plain_and_exponent_numbers(text, expected):
+    assert number(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["seven", "2.5um", "", " ", "1..2", "1e", "e3", "meg", "1 k", "--1", "1x",
+                                  "1mil", "inf", "nan", "0x10"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(NetlistError, match="cannot read the value"):
+        number(text)
+
+
+MODELS = {"sg13_lv_nmos": 4, "rsil": 3}
+
+
+def test_instance_fields():
+    device = instance("XM1 drainp gatep vss vss SG13_LV_NMOS w = 3.2u l=0.13u M=122 as=0.608p", MODELS)
+    assert device == Device("XM1", ["drainp", "gatep", "vss", "vss"], "sg13_lv_nmos",
+                            [("w", "3.2u"), ("l", "0.13u"), ("m", "122"), ("as", "0.608p")])
+    assert device.param("l") == "0.13u" and device.param("ad") is None
+    assert device.count == 122 and device.whole("ng") == 1
+    assert device.line(2) == "XM1 drainp gatep vss vss sg13_lv_nmos w=3.2u l=0.13u as=0.608p m=2"
+    assert instance("xr outp ldp vss rsil", MODELS).params == []
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xm1 drainp gatep vss sg13_lv_nmos w=1u", "3 nodes, sg13_lv_nmos has 4"),
+    ("xr outp ldp vss rppd w=1u", "unknown model 'rppd'"),
+    ("xr outp ldp vss rsil w=", "cannot read 'w='"),
+    ("xr outp ldp vss rsil w=4um", "cannot read the value '4um'"),
+    ("xr outp ldp vss rsil w=4u m=1.5", "m=1.5 is no whole count"),
+    ("xm1 d g s b sg13_lv_nmos ng=0", "ng=0 is no whole count"),
+    ("xr w=4u outp ldp vss rsil", "cannot read the instance"),
+    ("xr", "cannot read the instance"),
+])
+def test_garbled_instances_fail(line, message):
+    with pytest.raises(NetlistError, match=message):
+        instance(line, MODELS)

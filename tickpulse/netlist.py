@@ -1,20 +1,38 @@
 # =============================================================================
-# netlist.py  Transistors of a subcircuit found by their nets
+# netlist.py  SPICE netlist lines, numbers and device instances
 # =============================================================================
-"""Extraction renumbers devices, so a bench finds a transistor by its model
-and the nets on its terminals, in the schematic and the extraction alike."""
 
 import re
+from dataclasses import dataclass
 
 
 class NetlistError(ValueError):
-    """The subcircuit or a device in it cannot be found."""
+    """The netlist cannot be read, or a subcircuit or device in it cannot be found."""
 
 
 TERMINALS = ("d", "g", "s", "b")
 
+SUFFIX = {"t":   1e12,
+          "g":   1e9,
+          "meg": 1e6,
+          "k":   1e3,
+          "m":   1e-3,
+          "u":   1e-6,
+          "n":   1e-9,
+          "p":   1e-12,
+          "f":   1e-15,
+          "a":   1e-18}
 
-def _logical_lines(text):
+# SPICE skips letters after the scale suffix (2.5um), but they are refused
+# here, so that a misspelt size such as 2.5mu fails instead of reading as 2.5m.
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
+
+
+# -----------------------------------------------------------------------------
+# Lines and numbers
+# -----------------------------------------------------------------------------
+def logical_lines(text):
+    """Lines without comments, continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
@@ -27,10 +45,82 @@ def _logical_lines(text):
     return lines
 
 
+def number(text):
+    """A SPICE number with its scale suffix, in either case."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if match is None:
+        raise NetlistError(f"cannot read the value '{text}'")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+# -----------------------------------------------------------------------------
+# Device instances
+# -----------------------------------------------------------------------------
+@dataclass
+class Device:
+    name:   str
+    nodes:  list
+    model:  str
+    params: list
+
+    def param(self, key):
+        for name, text in self.params:
+            if name == key:
+                return text
+        return None
+
+    def whole(self, key, default=1):
+        text = self.param(key)
+        if text is None:
+            return default
+        count = number(text)
+        if count != int(count) or count < 1:
+            raise NetlistError(f"{self.name}: {key}={text} is no whole count")
+        return int(count)
+
+    @property
+    def count(self):
+        return self.whole("m")
+
+    def line(self, count=None):
+        params = [(name, text) for name, text in self.params if name != "m" or count is None]
+        if count is not None and count > 1:
+            params.append(("m", str(count)))
+        return " ".join([self.name, *self.nodes, self.model, *(f"{name}={text}" for name, text in params)])
+
+
+def instance(line, models):
+    """The device on an instance line. models maps each model name to its
+    node count. Every parameter must be a number, and m and ng whole."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    plain = [word for word in words if "=" not in word]
+    if len(plain) < 2 or any("=" in word for word in words[:len(plain)]):
+        raise NetlistError(f"cannot read the instance '{line}'")
+    model, nodes = plain[-1].lower(), plain[1:-1]
+    if model not in models:
+        raise NetlistError(f"{words[0]}: unknown model '{plain[-1]}'")
+    if len(nodes) != models[model]:
+        raise NetlistError(f"{words[0]}: {len(nodes)} nodes, {model} has {models[model]}")
+    params = []
+    for word in words[len(plain):]:
+        name, _, text = word.partition("=")
+        if not name or not text:
+            raise NetlistError(f"{words[0]}: cannot read '{word}'")
+        number(text)
+        params.append((name.lower(), text))
+    device = Device(words[0], nodes, model, params)
+    for key in ("m", "ng"):
+        device.whole(key)
+    return device
+
+
+# -----------------------------------------------------------------------------
+# Subcircuits
+# -----------------------------------------------------------------------------
 def subcircuit(text, name):
     """The instance lines of subcircuit name, continuation lines joined."""
     body, inside = [], False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
             if inside or body:
@@ -51,13 +141,15 @@ def subcircuit(text, name):
 
 def ports(text, name):
     """Port names of subcircuit name, parameters left out."""
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             return [word for word in words[2:] if "=" not in word]
     raise NetlistError(f"no subcircuit {name}")
 
 
+# Extraction renumbers devices, so a bench finds a transistor by its model
+# and the nets on its terminals, in the schematic and the extraction alike.
 def transistors(text, name, model, **nets):
     """Instance names in subcircuit name of the given model whose terminals
     (d, g, s, b) are on the given nets. At least one must match."""
