@@ -31,6 +31,7 @@ NWELL  = (31, 0)
 NBULAY = (32, 0)
 
 SIZE_TOLERANCE_UM = 0.01
+DEVICE_TOLERANCE  = 0.01    # relative
 SIGNOFF_TIMEOUT_S = 600
 MAGIC_TIMEOUT_S   = 300
 
@@ -220,6 +221,127 @@ def body_failures(devices, schematic):
             failures.append(f"{device.name}: {device.model} body on {body}, the schematic has "
                             f"{' '.join(sorted(listed))}")
     return failures
+
+
+# -----------------------------------------------------------------------------
+# Device sizes
+# -----------------------------------------------------------------------------
+def size(device, key):
+    text = device.param(key)
+    if text is None:
+        raise ExtractError(f"{device.name}: no {key}")
+    return value(text) * 1e6
+
+
+def relative(drawn, listed):
+    if listed == 0:
+        return 0.0 if drawn == 0 else float("inf")
+    return abs(drawn - listed) / abs(listed)
+
+
+# Dummies, with every terminal on one net, are left out as in the match.
+def size_groups(folded):
+    groups = collections.defaultdict(list)
+    for device, count in folded:
+        nodes = [node.lower() for node in device.nodes]
+        if len(set(nodes)) == 1:
+            continue
+        nets = tuple(nodes) if device.model in MOS else tuple(sorted(nodes[:2]))
+        groups[(device.model, nets)].append((device, count))
+    return groups
+
+
+# Parallel transistors add up per length, as in a real LVS. The gate count
+# must agree exactly, because one finger of M1's 122 is only 0.8 % of its
+# width, and the kit's fringe and junction terms follow the fingers. The
+# kit's w spans all ng gates.
+def transistor_sizes(drawn, listed):
+    lengths = sorted({size(device, "l") for device, _ in listed})
+    totals = {length: {"drawn": [0.0, 0], "listed": [0.0, 0]} for length in lengths}
+    for device, count in listed:
+        total = totals[size(device, "l")]["listed"]
+        total[0] += size(device, "w") * count
+        total[1] += device.whole("ng") * count
+
+    differences, problems = [], []
+    for device, count in drawn:
+        length = size(device, "l")
+        nearest = min(lengths, key=lambda listed_length: relative(length, listed_length))
+        differences.append((relative(length, nearest), "l"))
+        if differences[-1][0] > DEVICE_TOLERANCE:
+            problems.append(f"has l={micron(length)} drawn ({device.name}), {micron(nearest)} in the schematic")
+        total = totals[nearest]["drawn"]
+        total[0] += size(device, "w") * count
+        total[1] += device.whole("ng") * count
+
+    for length, total in totals.items():
+        (width, gates), (listed_width, listed_gates) = total["drawn"], total["listed"]
+        where = f" at l={micron(length)}" if len(totals) > 1 else ""
+        differences.append((relative(width, listed_width), "w in total"))
+        if differences[-1][0] > DEVICE_TOLERANCE:
+            problems.append(f"has w={micron(width)} in total{where} drawn, {micron(listed_width)} in the schematic")
+        if gates != listed_gates:
+            problems.append(f"has {gates} gates{where} drawn, {listed_gates} in the schematic")
+    return differences, problems
+
+
+# A MIM capacitor is the same device turned by 90 degrees, so its w and l
+# are compared in either order.
+def passive_entries(side):
+    entries = []
+    for device, count in side:
+        width, length = size(device, "w"), size(device, "l")
+        if device.model == "cap_cmim":
+            width, length = sorted((width, length))
+        entries.append([width, length, count, device.name])
+    merged = []
+    for width, length, count, name in sorted(entries):
+        last = merged[-1] if merged else None
+        if last and relative(width, last[0]) <= DEVICE_TOLERANCE and relative(length, last[1]) <= DEVICE_TOLERANCE:
+            last[2] += count
+        else:
+            merged.append([width, length, count, name])
+    return merged
+
+
+def passive_sizes(drawn, listed):
+    drawn, listed = passive_entries(drawn), passive_entries(listed)
+    if len(drawn) != len(listed):
+        shown_sizes = [", ".join(f"{count} x w={micron(width)} l={micron(length)}"
+                                 for width, length, count, _ in side) for side in (drawn, listed)]
+        return [], [f"has {shown_sizes[0]} drawn, {shown_sizes[1]} in the schematic"]
+    differences, problems = [], []
+    for (width, length, count, name), (listed_width, listed_length, listed_count, _) in zip(drawn, listed):
+        for key, found, wanted in (("w", width, listed_width), ("l", length, listed_length)):
+            differences.append((relative(found, wanted), key))
+            if differences[-1][0] > DEVICE_TOLERANCE:
+                problems.append(f"has {key}={micron(found)} drawn ({name}), {micron(wanted)} in the schematic")
+        if count != listed_count:
+            problems.append(f"has m={count} drawn ({name}), m={listed_count} in the schematic")
+    return differences, problems
+
+
+def size_failures(folded, schematic):
+    """Failures, and the largest difference of each group found on both sides."""
+    drawn, listed = size_groups(folded), size_groups(fold(schematic))
+    failures, rows = [], []
+    for key in sorted(set(drawn) | set(listed)):
+        model, nets = key
+        what = f"{model} on {' '.join(nets)}" if model in MOS else f"{model} between {nets[0]} and {nets[1]}"
+        if key not in listed:
+            names = " ".join(device.name for device, _ in drawn[key])
+            failures.append(f"{names}: {what} drawn, none in the schematic")
+            continue
+        name = " ".join(device.name for device, _ in listed[key])
+        if key not in drawn:
+            failures.append(f"{name}: {what} in the schematic, none drawn")
+            continue
+        compare = transistor_sizes if model in MOS else passive_sizes
+        differences, problems = compare(drawn[key], listed[key])
+        failures += [f"{name}: {what} {problem}" for problem in problems]
+        if differences:
+            rows.append((name, what, *max(differences)))
+    return failures, rows
 
 
 # -----------------------------------------------------------------------------
@@ -551,19 +673,27 @@ def extract(gds, out, schematic, work):
 
     # folding and output
     folded = orient(fold(extraction.devices), schematic_devices)
+    problems, sizes = size_failures(folded, schematic_devices)
+    failures += problems
     text = render(extraction, folded, isolboxes, f"{shown(gds)} through signoff extract")
     check_kept(extraction, text)
     if not failures:
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
-    return extraction, folded, rows, failures
+    return extraction, folded, rows, sizes, failures
 
 
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
-def report(extraction, folded, rows):
+def report(extraction, folded, rows, sizes):
     print(f"  devices         {len(extraction.devices):5d} drawn, {len(folded)} after folding")
+    if sizes:
+        name, _, difference, quantity = max(sizes, key=lambda row: (row[2], row[0]))
+        largest = "all equal to the schematic"
+        if difference > 1e-9:      # rounding of the summed fingers
+            largest = f"largest difference {difference:.2%} ({name} {quantity})"
+        print(f"  sizes           {len(sizes):5d} groups, {largest}")
 
     print(f"  {'isolbox':<8} {'p-well':<8} {'ring':<8} {'drawn w x l um':<17} schematic w x l um")
     for name, well, (width, length) in rows:
@@ -587,13 +717,13 @@ def main():
     work = args.work or args.out.parent / f"{TOP}_extract"
 
     try:
-        extraction, folded, rows, failures = extract(args.gds, args.out, args.schematic, work)
+        extraction, folded, rows, sizes, failures = extract(args.gds, args.out, args.schematic, work)
     except (ExtractError, NetlistError, OSError, RuntimeError) as error:
         print(f"extract.py: FAIL {error}")
         return 1
 
     print(f"extract.py: {shown(args.gds)}")
-    report(extraction, folded, rows)
+    report(extraction, folded, rows, sizes)
     for failure in failures:
         print(f"extract.py: {failure}")
     if failures:

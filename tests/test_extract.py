@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from extract import (Device, ExtractError, Well, body_failures, check_kept, fold, identity,  # noqa: E402
                      match_wells, net_names, orient, probe_nets, read_ext, read_extraction, read_wells,
-                     render, run_magic, schematic_copy, wiring)
+                     render, report, run_magic, schematic_copy, size_failures, wiring)
 
 SCHEMATIC = """\
 * core  test deck
@@ -422,3 +422,183 @@ def test_folded_netlist_equals_its_unfolded_copy_in_ac(tmp_path):
     assert " m=2" in folded and result.shape == unfolded.shape
     assert np.abs(unfolded[:, [1, 2, 4, 5]]).min(axis=0).min() > 1e-6
     np.testing.assert_allclose(result, unfolded, rtol=1e-9, atol=1e-15)
+
+
+# -----------------------------------------------------------------------------
+# Device sizes against the schematic
+# -----------------------------------------------------------------------------
+def core_schematic():
+    return read_extraction(schematic_copy((ROOT / "cells" / "lna_core.spice").read_text())[0]).devices
+
+
+# Every m=N instance as N single fingers, renumbered, every other transistor
+# turned and every resistor's ends swapped, as Magic writes them
+def magic_fingers(schematic):
+    drawn = []
+    for device in schematic:
+        params = [(key, text) for key, text in device.params if key != "m"]
+        for finger in range(device.count):
+            nodes = list(device.nodes)
+            if device.model.startswith("sg13") and finger % 2:
+                nodes[0], nodes[2] = nodes[2], nodes[0]
+            if device.model.startswith("r"):
+                nodes[0], nodes[1] = nodes[1], nodes[0]
+            drawn.append(Device(f"X{len(drawn)}", nodes, device.model, params))
+    return drawn
+
+
+def sized(drawn, schematic=None):
+    schematic = schematic or core_schematic()
+    return size_failures(orient(fold(drawn), schematic), schematic)
+
+
+def resized(drawn, nets, model, **sizes):
+    changed = []
+    for device in drawn:
+        if device.model == model and sorted(device.nodes[:2]) == sorted(nets):
+            device = Device(device.name, device.nodes, device.model,
+                            [(key, sizes.get(key, text)) for key, text in device.params])
+        changed.append(device)
+    return changed
+
+
+def m1_fingers(drawn):
+    return [device for device in drawn if device.model == "sg13_lv_nmos" and device.nodes[1] == "gatep"
+            and sorted(device.nodes[::2]) == ["drainp", "vss"]]
+
+
+def test_core_drawn_at_its_schematic_sizes_passes():
+    drawn = magic_fingers(core_schematic())
+    assert len(drawn) > 600 and len(m1_fingers(drawn)) == 122
+    failures, rows = sized(drawn)
+    assert failures == []
+    assert len(rows) == 43 and max(row[2] for row in rows) < 1e-9
+
+
+def test_dummies_are_left_out():
+    drawn = magic_fingers(core_schematic())
+    drawn += [Device("X900", ["vss"] * 4, "sg13_lv_nmos", [("w", "3.2u"), ("l", "0.13u")])] * 4
+    assert sized(drawn)[0] == []
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_one_finger_of_m1_missing_fails(which):
+    drawn = magic_fingers(core_schematic())
+    drawn.remove(m1_fingers(drawn)[which])
+    failures, _ = sized(drawn)
+    assert failures == ["xm1p: sg13_lv_nmos on drainp gatep vss vss has 121 gates drawn, 122 in the schematic"]
+
+
+def test_longer_rf_fails():
+    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l="2.6u")
+    failures, _ = sized(drawn)
+    assert len(failures) == 1
+    assert failures[0].startswith("xrfp: rppd between feedp and outp has l=2.6u drawn")
+    assert failures[0].endswith(", 2.5u in the schematic")
+
+
+@pytest.mark.parametrize("length, width, good", [("2.52u", "3.23u", True), ("2.53u", "3.2u", False),
+                                                 ("2.5u", "3.24u", False)])
+def test_sizes_within_one_percent_pass(length, width, good):
+    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l=length)
+    fingers, sizes = m1_fingers(drawn), {"w": width, "l": "0.1312u"}
+    drawn = [Device(device.name, device.nodes, device.model,
+                    [(key, sizes.get(key, text)) for key, text in device.params])
+             if device in fingers else device for device in drawn]
+    failures, rows = sized(drawn)
+    assert (failures == []) == good
+    if good:
+        largest = {row[0]: (round(row[2], 4), row[3]) for row in rows}
+        assert largest["xrfp"] == (0.008, "l") and largest["xm1p"] == (0.0094, "w in total")
+
+
+def test_device_on_one_side_only_fails():
+    schematic = core_schematic()
+    extra = Device("X900", ["outp", "vdd", "vss"], "rsil", [("l", "32u"), ("w", "4u")])
+    failures, _ = sized(magic_fingers(schematic) + [extra])
+    assert failures == ["X900: rsil between outp and vdd drawn, none in the schematic"]
+
+    drawn = [device for device in magic_fingers(schematic)
+             if not (device.model == "rppd" and "feedp" in device.nodes)]
+    failures, _ = sized(drawn)
+    assert failures == ["xrfp: rppd between feedp and outp in the schematic, none drawn"]
+
+
+def test_size_check_takes_the_devices_in_either_order():
+    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l="2.6u")
+    drawn.remove(m1_fingers(drawn)[3])
+    forward, backward = sized(drawn), sized(drawn[::-1])
+    assert forward == backward and len(forward[0]) == 2
+
+
+@pytest.mark.parametrize("width, length, quantity", [("2.01u", "2.52u", "l"), ("2.016u", "2.51u", "w")])
+def test_largest_difference_of_a_group(width, length, quantity):
+    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", w=width, l=length)
+    rows = {row[0]: row for row in sized(drawn)[1]}
+    assert rows["xrfp"][3] == quantity and rows["xrfp"][2] == pytest.approx(0.008)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_names_the_largest_difference(capsys, order):
+    extraction = read_extraction(EXTRACTED)
+    sizes = [("xrl", "rsil between outp and vdd", 0.004, "l"), ("xm1", "sg13_lv_nmos on drainp inp vss vss",
+                                                                  0.006, "w in total")]
+    report(extraction, fold(extraction.devices), [], sizes[::order])
+    assert "2 groups, largest difference 0.60% (xm1 w in total)" in capsys.readouterr().out
+    report(extraction, fold(extraction.devices), [], [(*row[:2], 0.0, row[3]) for row in sizes[::order]])
+    assert "2 groups, all equal to the schematic" in capsys.readouterr().out
+
+
+# Parallel devices of two sizes on the same nets
+PARALLEL = """\
+.subckt lna_core a b vss
+xm1 a b vss vss sg13_lv_nmos w=4u l=0.13u m=2
+xm2 a b vss vss sg13_lv_nmos w=2u l=0.5u
+xc1 a b cap_cmim w=10u l=20u
+xc2 a b cap_cmim w=30u l=30u
+xr1 a b vss rhigh w=0.5u l=10u m=2
+.ends lna_core
+"""
+
+
+def parallel(length="0.5u", plate="30u", resistors=2):
+    drawn = [Device("X0", ["vss", "b", "a", "vss"], "sg13_lv_nmos", [("w", "4u"), ("l", "0.13u")]),
+             Device("X1", ["a", "b", "vss", "vss"], "sg13_lv_nmos", [("w", "4u"), ("l", "0.13u")]),
+             Device("X2", ["a", "b", "vss", "vss"], "sg13_lv_nmos", [("w", "2u"), ("l", length)]),
+             Device("X3", ["b", "a"], "cap_cmim", [("w", "20u"), ("l", "10u")]),
+             Device("X4", ["a", "b"], "cap_cmim", [("w", "30u"), ("l", plate)])]
+    drawn += [Device(f"X{5 + index}", ["b", "a", "vss"], "rhigh", [("w", "0.5u"), ("l", "10u")])
+              for index in range(resistors)]
+    return drawn, read_extraction(PARALLEL).devices
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_parallel_sizes_pair_in_either_order(order):
+    drawn, schematic = parallel()
+    failures, rows = sized(drawn[::order], schematic)
+    assert failures == [] and len(rows) == 3
+
+    drawn, schematic = parallel(length="0.13u", plate="31u")
+    assert sized(drawn[::order], schematic)[0] == [
+        "xc1 xc2: cap_cmim between a and b has l=31u drawn (X4), 30u in the schematic",
+        "xm1 xm2: sg13_lv_nmos on a b vss vss has w=10u in total at l=0.13u drawn, 8u in the schematic",
+        "xm1 xm2: sg13_lv_nmos on a b vss vss has 3 gates at l=0.13u drawn, 2 in the schematic",
+        "xm1 xm2: sg13_lv_nmos on a b vss vss has w=0u in total at l=0.5u drawn, 2u in the schematic",
+        "xm1 xm2: sg13_lv_nmos on a b vss vss has 0 gates at l=0.5u drawn, 1 in the schematic"]
+
+
+def test_passive_count_must_agree():
+    drawn, schematic = parallel(resistors=3)
+    assert sized(drawn, schematic)[0] == ["xr1: rhigh between a and b has m=3 drawn (X5), m=2 in the schematic"]
+
+    drawn, schematic = parallel()
+    drawn.append(Device("X9", ["a", "b"], "cap_cmim", [("w", "5u"), ("l", "5u")]))
+    assert sized(drawn, schematic)[0] == ["xc1 xc2: cap_cmim between a and b has 1 x w=5u l=5u, 1 x w=10u l=20u, "
+                                          "1 x w=30u l=30u drawn, 1 x w=10u l=20u, 1 x w=30u l=30u in the schematic"]
+
+
+def test_transistor_without_a_length_fails():
+    drawn, schematic = parallel()
+    drawn[0] = Device("X0", ["vss", "b", "a", "vss"], "sg13_lv_nmos", [("w", "4u")])
+    with pytest.raises(ExtractError, match="X0: no l"):
+        sized(drawn, schematic)
