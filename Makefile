@@ -33,14 +33,15 @@ KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.py layout/pcells.py cells/lna_core.spice | .venv/.installed
+build/layout/lna_core.gds: layout/lna_core.py layout/pcells.py tickpulse/netlist.py cells/lna_core.spice | .venv/.installed
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON) layout/lna_core.py
 
 # Own extraction of the drawn core, Magic's netlist with its fingers folded and
 # the isolation wells that Magic cannot extract added
 extract: build/layout/lna_core.extracted.spice
 
-build/layout/lna_core.extracted.spice: build/layout/lna_core.gds layout/extract.py layout/extract.toml cells/lna_core.spice
+build/layout/lna_core.extracted.spice: build/layout/lna_core.gds layout/extract.py layout/extract.toml \
+                                       tickpulse/netlist.py cells/lna_core.spice
 	$(PYTHON) layout/extract.py
 
 picture: doc/lna_core_layout.png
