@@ -12,7 +12,7 @@ CROSSING_BENCHES := gain flatness range s11 noise stability startup startup_load
 JOBS             ?= 4
 
 .PHONY: all venv gmid layout extract picture test typical corners plots datasheet-table crossings power-sweep \
-        touchstone signoff \
+        touchstone tran-wave signoff \
         check clean
 
 all: venv layout
@@ -98,6 +98,14 @@ touchstone: venv
 	signoff sim $(RECORDS) touchstone --corner tt --samples 0 --out build/touchstone
 	cp build/touchstone/spec/touchstone/tt/*.ts build/touchstone/
 	ls build/touchstone/*.ts
+
+# pulse-train waveform at one corner, for reading
+WAVE_CORNER ?= tt
+
+tran-wave: venv
+	rm -rf build/tran_wave
+	signoff sim $(RECORDS) tran_wave --corner $(WAVE_CORNER) --samples 0 --out build/tran_wave
+	ls build/tran_wave/spec/tran_wave/$(WAVE_CORNER)/tran_wave.csv
 
 # every configuration in signoff/, whole
 signoff: venv extract

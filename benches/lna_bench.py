@@ -10,7 +10,11 @@ import os
 import pathlib
 import sys
 
-import numpy as np
+# One BLAS thread: the arrays here are small, and idle BLAS threads spin
+# on the cores of the runs beside this one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np                                              # noqa: E402
 import skrf
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -45,9 +49,20 @@ BITS = (1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1)
 # A pulse more than 6 dB under its range's least specified gain is lost.
 FLOOR_DB = {"high": 4.0, "low": -8.0}
 
-# Settled-state transient behind every small-signal figure
+# Settled-state walk behind every small-signal figure
+# One supply ramp, then each state that a bench reads, held in turn. The
+# first hold is as long as a lone ramp's used to be. A code step settles with
+# the 33 kohm gate feed into M1's gate and Cf multiplied by the core's DC gain,
+# about 0.3 us at the ss process with wcs resistors, so each later state is
+# held 1.5 us: its drift over the last 0.1 us is then under a quarter of the
+# settled limit (0.5 mV, 0.1%), where 0.5 us left 7 mV still to settle. The
+# pins step in 10 ns, because 100 ps edges doubled the walk's run time and
+# moved no settled level by more than 6 uV.
 RAMP_S = 1e-6
 SETTLE_S = 3e-6
+STATE_S = 1.5e-6
+PIN_EDGE_S = 10e-9
+WALK_STEP_S = 20e-9
 SETTLED_NODES = ("v(xlna.core_p)", "v(xlna.core_n)", "v(xlna.xcore.drainp)",
                  "v(xlna.xcore.drainn)", "v(xlna.vcas)", "v(xlna.vbias)", "i(vsupply)")
 
@@ -103,6 +118,7 @@ class Bench:
         self.bias_node = bias_node
         self.pins = pins
         self.netlist_text = None
+        self.settled = {}
 
     def run(self, text):
         self.session.command(text)
@@ -131,6 +147,9 @@ class Bench:
     def gain_db(self, start_hz=CENTRE_HZ, stop_hz=CENTRE_HZ, points=1):
         """Differential voltage on the mixer load over half the source voltage."""
         self.check_bias()
+        return self.small_signal_gain_db(start_hz, stop_hz, points)
+
+    def small_signal_gain_db(self, start_hz=CENTRE_HZ, stop_hz=CENTRE_HZ, points=1):
         if self.sparam:
             network = self.network(start_hz, stop_hz, points)
             differential, _ = rf.mixed_mode(network)
@@ -149,42 +168,97 @@ class Bench:
     def check_bias(self):
         # the operating point under an analysis can settle on the dead state
         self.run("op")
+        self.check_vbias()
+
+    def check_vbias(self):
         if self.bias_node is None:
             return
         vbias = self.level(self.bias_node)
         if not 0.25 < vbias < 1.0:
             raise SimulationError(f"bias off in the operating point (vbias {vbias:.3f} V)")
 
-    def check_settled(self, label, code, low_range=False, search=False, quiet=False):
-        """Fail unless op equals the state reached from a ramped supply.
+    def node_levels(self):
+        return {node: self.level(node) for node in self.settled_nodes}
 
-        op has converged to a false point on this circuit (out_core 0.25 V
-        against 0.52 V from a ramp at ff, 1.08 V, 85 C), so every state that a
-        small-signal figure is taken at is compared with a transient.
-        """
+    def analysis_op(self):
+        """Levels and bias check of the op kept under the last analysis."""
+        plots = self.session.plots()
+        if len(plots) < 2 or not plots[1].startswith("op"):
+            raise SimulationError(f"no op kept under the analysis {plots[0] if plots else ''}")
+        self.run(f"setplot {plots[1]}")
+        self.check_vbias()
+        return self.node_levels()
+
+    def walk(self, states, search=False):
+        """Settle each (code, low_range) state in turn after one supply ramp,
+        and keep its levels and drift. States already walked at these
+        conditions are left out."""
         temp, vdd = (SEARCH_TEMP, SEARCH_VDD) if search else (self.env["temp"], self.env["vdd"])
-        self.conditions(temp, vdd, code, low_range)
-        self.check_bias()
-        static = {node: self.level(node) for node in self.settled_nodes}
+        states = [state for state in dict.fromkeys(states) if (temp, vdd, *state) not in self.settled]
+        if not states:
+            return
+        if not self.pins and len(states) > 1:
+            raise SimulationError("a block without pins has one state to walk")
+        ends = bias.walk_ends(len(states), RAMP_S, SETTLE_S, STATE_S)
 
-        self.reparse(temp, vdd, code, low_range)
-        self.run(f"tran 5n {RAMP_S + SETTLE_S:.3e}")
-        settled = {node: float(np.real(self.session.vector(node))[-1])
-                   for node in self.settled_nodes}
+        self.reparse(temp, vdd, *states[0])
+        if self.pins:
+            drives = {f"v{pin}": [trim.code_bits(code)[index] for code, _ in states]
+                      for index, pin in enumerate(PINS)}
+            drives["vrange"] = [int(low_range) for _, low_range in states]
+            for source, bits in drives.items():
+                wave = bias.pin_wave([bit * vdd for bit in bits], RAMP_S, ends, PIN_EDGE_S)
+                self.run(f"alter @{source}[pwl] = [ "
+                         + " ".join(f"{time:.9e} {level:.6g}" for time, level in wave) + " ]")
+        self.run("save " + " ".join(self.settled_nodes))
+        # one step past the last hold, so the record closes after it
+        stop = ends[-1] + WALK_STEP_S
+        self.run(f"echo walk of {len(states)} states over {stop * 1e6:.4g} us")
+        self.run(f"tran {WALK_STEP_S:.3e} {stop:.6e}")
+        time = np.real(self.session.vector("time"))
+        records = {node: np.real(self.session.vector(node)) for node in self.settled_nodes}
 
+        # reset drops the pins' walk, the saved list and the ramp's parameters
         self.run(f"alterparam vdd={self.env['vdd']}")
         self.run("reset")
-        self.conditions(temp, vdd, code, low_range)
+        try:
+            levels, drifts = bias.sample(time, records, ends)
+        except bias.OperatingPointError as error:
+            raise SimulationError(f"walk at {temp:g} C, {vdd:g} V: {error}") from error
+        for state, level, drift in zip(states, levels, drifts):
+            self.settled[(temp, vdd, *state)] = (level, drift)
+
+    def compare_settled(self, label, static, settled):
         try:
             differences, worst = bias.compare(static, settled)
         except bias.OperatingPointError as error:
             raise SimulationError(f"{label}: {error}") from error
         voltage = max(abs(value) for node, value in differences.items() if node.startswith("v("))
-        if quiet:
-            return voltage, worst
+        return voltage, worst
+
+    def check_settled(self, label, code, low_range=False):
+        """Fail unless op equals the state reached from a ramped supply.
+
+        op has converged to a false point on this circuit (out_core 0.25 V
+        against 0.52 V from a ramp at ff, 1.08 V, 85 C), so every state that a
+        small-signal figure is taken at is compared with a walked state.
+        """
+        key = (self.env["temp"], self.env["vdd"], code, low_range)
+        self.conditions(self.env["temp"], self.env["vdd"], code, low_range)
+        self.check_bias()
+        static = self.node_levels()
+        if key in self.settled:
+            # the figure's op follows a fresh parse, as after a walk
+            self.run(f"alterparam vdd={self.env['vdd']}")
+            self.run("reset")
+        else:
+            self.walk([(code, low_range)])
+        self.conditions(self.env["temp"], self.env["vdd"], code, low_range)
+        settled, drift = self.settled[key]
+        voltage, worst = self.compare_settled(label, static, settled)
         print(f"settled_{label}_mv = {voltage * 1e3:.4g}")
         print(f"settled_{label}_ratio = {worst:.4g}")
-        return voltage, worst
+        print(f"settled_{label}_drift = {drift:.4g}")
 
     def reparse(self, temp, vdd, code, low_range, **parameters):
         """Supply and pin levels as parameters, so a transient's ramp and
@@ -264,10 +338,15 @@ class Bench:
     # -------------------------------------------------------------------------
 
     def search(self):
-        gains = {}
+        # Each ac or sp run keeps its own op as the plot before it, so the
+        # state under each code's gain is read without a second op.
+        gains, static = {}, {}
+        self.run("option keepopinfo")
         for code in trim.CODES:
             self.conditions(SEARCH_TEMP, SEARCH_VDD, code)
-            gains[code] = float(self.gain_db()[1][0])
+            gains[code] = float(self.small_signal_gain_db()[1][0])
+            static[code] = self.analysis_op()
+        self.run("option keepopinfo=0")
         code = trim.pick_code(gains)
         np.savetxt(self.env["dir"] / "search_curve.csv", list(gains.items()),
                    delimiter=",", header="code,gain_db", comments="", fmt=("%d", "%.4f"))
@@ -279,10 +358,14 @@ class Bench:
             print(f"search_{name} = {value:.4f}")
 
         # every code, since one false point can move the pick
-        checks = [self.check_settled(f"code {each}", each, search=True, quiet=True)
-                  for each in trim.CODES]
+        self.walk([(each, False) for each in trim.CODES], search=True)
+        walked = [self.settled[(SEARCH_TEMP, SEARCH_VDD, each, False)] for each in trim.CODES]
+        checks = [self.compare_settled(f"code {each}", static[each], settled)
+                  for each, (settled, _) in zip(trim.CODES, walked)]
+        self.conditions(SEARCH_TEMP, SEARCH_VDD, trim.CODES[-1])
         print(f"settled_search_mv = {max(voltage for voltage, _ in checks) * 1e3:.4g}")
         print(f"settled_search_ratio = {max(worst for _, worst in checks):.4g}")
+        print(f"settled_search_drift = {max(drift for _, drift in walked):.4g}")
         return code
 
     def operating_point(self):
@@ -334,11 +417,13 @@ class Bench:
 def bench_gain(hold=None):
     bench = Bench("ac.sp")
     code = bench.search()
+    if hold is not None:
+        code = hold
+    bench.walk([(MID_CODE, False), (code, False)])
     bench.check_settled("mid", MID_CODE)
     print(f"untrimmed_db = {bench.gain_db()[1][0]:.4f}")
     bench.split_db("mid_")
     if hold is not None:
-        code = hold
         print(f"held_code = {code}")
     bench.check_settled("held", code)
     print(f"gain_db = {bench.gain_db()[1][0]:.4f}")
@@ -349,6 +434,7 @@ def bench_gain(hold=None):
 def bench_flatness():
     bench = Bench("ac.sp")
     code = bench.search()
+    bench.walk([(code, False), (code, True)])
     bench.check_settled("held", code)
     frequency, gain = bench.gain_db(*CURVE_SWEEP)
     print(f"ripple_db = {rf.flatness_db(frequency, gain):.4f}")
@@ -365,6 +451,7 @@ def bench_flatness():
 def bench_range():
     bench = Bench("ac.sp")
     code = bench.search()
+    bench.walk([(code, False), (code, True)])
     bench.check_settled("high", code)
     high = bench.gain_db()[1][0]
     bench.check_settled("low", code, low_range=True)
@@ -407,6 +494,7 @@ def bench_noise():
 def bench_s11():
     bench = Bench("sparam.sp")
     code = bench.search()
+    bench.walk([(code, False), (code, True)])
     curves = []
     for name, low_range in (("high", False), ("low", True)):
         bench.check_settled(name, code, low_range)
@@ -420,6 +508,7 @@ def bench_s11():
 def bench_stability():
     bench = Bench("sparam.sp")
     code = bench.search()
+    bench.walk([(code, False), (code, True)])
     for name, low_range in (("high", False), ("low", True)):
         bench.check_settled(name, code, low_range)
         modes = rf.mixed_mode(bench.network(0.1e9, 25e9, 20, sweep="dec"))
@@ -464,7 +553,7 @@ def bench_current():
     print(f"idd_ma = {supply[late].mean() * 1e3:.4f}")
 
 
-def bench_tran():
+def bench_tran(wave=False):
     bench, starts = transient_bench(SOURCE_V)
     code = bench.search()
     period = PULSE_PERIOD_S
@@ -487,11 +576,11 @@ def bench_tran():
     out = np.real(bench.session.vector("v(out_p)") - bench.session.vector("v(out_n)"))
     print(f"points = {time.size}")
 
-    # waveform kept in the run folder for reading
-    core_common = np.real(bench.session.vector("v(xlna.core_p)") + bench.session.vector("v(xlna.core_n)")) / 2
-    range_pin = np.real(bench.session.vector("v(range_lo)"))
-    np.savetxt(bench.env["dir"] / "tran_wave.csv", np.column_stack([time, out, core_common, range_pin]),
-               delimiter=",", header="time_s,out_v,core_common_v,range_lo_v", comments="", fmt="%.6e")
+    if wave:
+        core_common = np.real(bench.session.vector("v(xlna.core_p)") + bench.session.vector("v(xlna.core_n)")) / 2
+        range_pin = np.real(bench.session.vector("v(range_lo)"))
+        np.savetxt(bench.env["dir"] / "tran_wave.csv", np.column_stack([time, out, core_common, range_pin]),
+                   delimiter=",", header="time_s,out_v,core_common_v,range_lo_v", comments="", fmt="%.6e")
     keep = time > starts[0] - 10e-9
     found, lag = pulse.amplitudes(time[keep], out[keep], starts, CARRIER_HZ, SIGMA_S)
     ranges = ["high"] * 8 + ["low"] * 8 + ["high"] * 8
@@ -505,6 +594,7 @@ def bench_tran():
 def bench_power_sweep():
     bench = Bench("tone.sp")
     code = bench.search()
+    bench.walk([(code, False), (code, True)])
     rows = []
     for name, low_range in (("high", False), ("low", True)):
         bench.check_settled(name, code, low_range)
@@ -528,6 +618,7 @@ def bench_power_sweep():
 def bench_touchstone():
     bench = Bench("sparam.sp")
     code = bench.search()
+    bench.walk([(code, False), (code, True)])
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     for name, low_range in (("high", False), ("low", True)):
         bench.check_settled(name, code, low_range)
@@ -554,12 +645,18 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--hold-code", type=int, choices=trim.CODES,
                         help="gain bench only: hold this code instead of the picked one")
+    parser.add_argument("--wave", action="store_true",
+                        help="tran bench only: write the waveform to tran_wave.csv")
     args = parser.parse_args()
     if args.hold_code is not None and args.bench != "gain":
         parser.error("--hold-code applies to the gain bench only")
+    if args.wave and args.bench != "tran":
+        parser.error("--wave applies to the tran bench only")
     try:
         if args.hold_code is not None:
             BENCHES[args.bench](hold=args.hold_code)
+        elif args.wave:
+            BENCHES[args.bench](wave=True)
         else:
             BENCHES[args.bench]()
     except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError,

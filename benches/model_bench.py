@@ -6,10 +6,15 @@ input network, the core in each range and the follower apart at the same
 code, write their runs, fit the model to them and print its figures."""
 
 import csv
+import os
 import pathlib
 import sys
 
-import numpy as np
+# One BLAS thread: the arrays here are small, and idle BLAS threads spin
+# on the cores of the runs beside this one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np                                              # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -205,6 +210,7 @@ def main():
     env = whole.env
     folder = env["dir"]
     code = whole.search()
+    whole.walk([(code, False), (code, True)])
     circuit = {}
     for name, low_range in (("high", False), ("low", True)):
         whole.check_settled(name, code, low_range)
@@ -232,6 +238,7 @@ def main():
 
     # core into the follower's input, each range
     block = BlockBench("core", session)
+    block.walk([(code, False), (code, True)])
     for name, low_range in (("high", False), ("low", True)):
         label = f"core_{name}"
         core_z, _ = run_block(block, label, code, low_range)

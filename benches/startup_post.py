@@ -8,7 +8,11 @@ import os
 import pathlib
 import sys
 
-import numpy as np
+# One BLAS thread: the arrays here are small, and idle BLAS threads spin
+# on the cores of the runs beside this one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np                                              # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 

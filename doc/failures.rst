@@ -189,7 +189,9 @@ The figures of each attempt are the worst corner of a whole sign-off run.
 
 The failures below were met while the operating-point check against a
 settled transient was added to the small-signal benches. Their figures come
-from ``signoff sim`` runs of the first-cut circuits on the schematic.
+from ``signoff sim`` runs of the first-cut circuits on the schematic, except
+the last, which comes from walks with longer holds run through the bench's
+own session on the extraction of commit 2e5fb3c and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +218,16 @@ from ``signoff sim`` runs of the first-cut circuits on the schematic.
        port charges over 100 us, far longer than the 4 us transient.
      - 2 nF blocks, which charge within 200 ns and add 0.8 ohm of
        reactance at 0.1 GHz.
+   * - A walk through the sixteen codes from one ramp, each held 0.5 us,
+       left out_core 7 mV short of its level at the ss process with wcs
+       resistors (27 C, 1.2 V), more than the 5 mV that the check allows
+     - After a code step M1's gate settles through the 33 kohm feed into
+       its own capacitance and Cf multiplied by the core's DC gain, a time
+       constant near 0.3 us, not the 76 ns of the feed and the gate alone.
+     - Each state after the first is held 1.5 us, and the bench fails
+       unless every compared node moved less than 0.5 mV (0.1% for the
+       supply current) over the last 0.1 us of its hold. The worst drift
+       is then 0.22 of that limit.
 
 5 Revised core, follower and bias
 =================================
@@ -502,7 +514,8 @@ commit 05b88ff, named in each entry.
        another net. The kit LVS also reported device sizes that differ by
        under 1% from the schematic, which the stand-in does not compare;
        the extraction simulates the drawn sizes, so they reach every row.
-       ``layout/lvs.py`` was removed.
+       ``layout/lvs.py`` was removed. The stand-in has since compared
+       every device's size as well, within 1% and gate counts exactly.
    * - The planted missing-tie patch no longer applied to the compact core,
        and a version that left out the middle top strip failed the
        extraction's match ("port vss lacks 2 sg13_lv_nmos source/drain")
