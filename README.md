@@ -86,7 +86,7 @@ The curves below were drawn by `make plots` (`tools/plots.py` over `signoff sim`
 
 ![Differential S11 in both ranges at each corner](doc/s11.png)
 
-The drawn core (below, `make picture`) is 309.0 x 149.6 um, drawn by explicit placement and straps. It is clean in the kit's KLayout DRC, and its own extraction passes signoff's pex (the drc and pex items of `signoff run signoff/lna_core.toml` of 2026-12-24 on commit bf9729a). signoff's LVS cannot read the isolated wells, so the lvs item stays open; the netgen match that `make extract` runs, the well check and a resistor body check stand in. The crossings beyond the lock are recorded in `doc/crossings.rst`, on the schematic and not yet rerun on the extraction. The rows still open and the items that the sign-off command cannot serve stand in `signoff/pending`, which CI prints.
+The drawn core (below, `make picture`) is 309.0 x 149.6 um, drawn by explicit placement and straps. It is clean in the kit's KLayout DRC, and its own extraction passes signoff's pex (the drc and pex items of `signoff run signoff/lna_core.toml` of 2026-12-24 on commit bf9729a). signoff's LVS cannot read the isolated wells, so the lvs item stays open; the netgen match that `make extract` runs, the well check, a resistor body check and a device size check stand in. The crossings beyond the lock are recorded in `doc/crossings.rst`, on the schematic and not yet rerun on the extraction. The rows still open and the items that the sign-off command cannot serve stand in `signoff/pending`, which CI prints.
 
 ![Drawn gain core lna_core](doc/lna_core_layout.png)
 
@@ -104,7 +104,7 @@ The tests, which CI runs (pytest on the measurement code and the extraction scri
 
 `.ci/run` on a clean clone of commit f3ed35c, on this 8-core machine with signoff's default cores and an empty HOME, took 31 min 38 s of wall time and 187 min of CPU time (185 min 22 s user, 1 min 32 s system); the whole run of signoff/tickpulse.toml takes nearly all of it (spec 1304 s, faults 424 s). It ended SIGNOFF OPEN on both configurations, and its figures are the same as those of section 3, value for value.
 
-Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical), `make plots` (the datasheet curves, which are generated files), `make datasheet-table` (the datasheet's electrical table from the last full sign-off run), `make layout` (the drawn core into build/layout/), `make extract` (its extraction, below), `make picture` (its picture in doc/) and `make crossings` (every bench at the corners beyond the lock, outside CI, and the crossings table). `make power-sweep` drives the whole amplifier on transistors with a 4 GHz tone at each input power in both ranges at typical and records the points and P1dB in `doc/power_sweep.csv`, and `make touchstone` writes the mixed-mode S-parameters of both ranges at typical as Touchstone 2.0 files into build/touchstone/. Both run from `records/tickpulse.toml`, outside CI. `make extract` writes the project's own extraction of the drawn core, build/layout/lna_core.extracted.spice, which both configurations name as the core's `extracted` netlist because signoff's pex cannot extract the isolbox. It runs `signoff extract` (Magic, with a netgen match that must report "Circuits match uniquely") on a generated copy of the schematic without its isolbox lines, folds identical parallel fingers into instances with m, keeps Magic's capacitors as written, reads each isolation well's drawn size and nets from Magic's extraction of the same GDS and adds its isolbox line, compares each resistor's body net with the schematic, and prints the wiring on the core's outputs, cascode nodes and gates. It fails on a missing, extra, floating or resized well, a ring on another net or a netlist it cannot read.
+Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical), `make plots` (the datasheet curves, which are generated files), `make datasheet-table` (the datasheet's electrical table from the last full sign-off run), `make layout` (the drawn core into build/layout/), `make extract` (its extraction, below), `make picture` (its picture in doc/) and `make crossings` (every bench at the corners beyond the lock, outside CI, and the crossings table). `make power-sweep` drives the whole amplifier on transistors with a 4 GHz tone at each input power in both ranges at typical and records the points and P1dB in `doc/power_sweep.csv`, and `make touchstone` writes the mixed-mode S-parameters of both ranges at typical as Touchstone 2.0 files into build/touchstone/. Both run from `records/tickpulse.toml`, outside CI. `make extract` writes the project's own extraction of the drawn core, build/layout/lna_core.extracted.spice, which both configurations name as the core's `extracted` netlist because signoff's pex cannot extract the isolbox. It runs `signoff extract` (Magic, with a netgen match that must report "Circuits match uniquely") on a generated copy of the schematic without its isolbox lines, folds identical parallel fingers into instances with m, keeps Magic's capacitors as written, reads each isolation well's drawn size and nets from Magic's extraction of the same GDS and adds its isolbox line, compares each resistor's body net and every device's size with the schematic, and prints the wiring on the core's outputs, cascode nodes and gates. After folding, each group of parallel transistors on the same nets must agree with the schematic in total width and length within 1% and in gate count exactly, and each resistor and capacitor in w, l and count within 1%; dummy fingers, with every terminal on one net, are left out as in the match. It fails on a missing, extra, floating or resized well, a ring on another net, a device of another size, a device on one side only or a netlist it cannot read.
 
 ## 5 Contents
 
