@@ -104,7 +104,7 @@ The tests, which CI runs (pytest on the measurement code and the extraction scri
 
 Every small-signal figure is taken at an operating point that its bench compares with the state reached from a ramped supply (within 5 mV and 1%). After one 1 us ramp the bench walks every state that it reads, 3 us on the first and 1.5 us on each later one, and samples each state's last 0.1 us, over which it must drift by less than 0.5 mV and 0.1%.
 
-`.ci/run` on a clean clone of commit b9f7350, on this 8-core machine with signoff's default cores and an empty HOME, took 7 min 37 s of wall time and 32.1 min of CPU time (31 min 15 s user, 51 s system), while a second clean-clone run at nice 19 shared the machine. The spec item of signoff/tickpulse.toml took 204 s and its faults 147 s. The run holds 214 transients. 148 of them are settled-state walks with 2410 us of simulated time in all: 78 searches of 16 codes over 26.52 us each, 40 walks of two states over 5.52 us and 30 of one state over 4.02 us. The others are 5 pulse-train runs of 2.05 us, one 3 us supply-current run, 30 level runs of 15.5 ns for the model and 30 start-up runs (15 over 5 us and 15 over 104 us). It ended SIGNOFF OPEN on both configurations, its values.csv equals that of a clean-clone run of commit 2e5fb3c row for row, and its figures are those of section 3.
+`.ci/run` on a clean clone of commit a9186fd, alone on this 8-core machine with signoff's default cores and an empty HOME, took 7 min 59 s of wall time and 33.0 min of CPU time (32 min 18 s user, 44 s system). The spec item of signoff/tickpulse.toml took 211 s and its faults 163 s. The run holds 214 transients. 148 of them are settled-state walks with 2410 us of simulated time in all: 78 searches of 16 codes over 26.52 us each, 40 walks of two states over 5.52 us and 30 of one state over 4.02 us. The others are 5 pulse-train runs of 2.05 us, one 3 us supply-current run, 30 level runs of 15.5 ns for the model and 30 start-up runs (15 over 5 us and 15 over 104 us). It ended SIGNOFF OPEN on both configurations, its values.csv equals that of a clean-clone run of commit 2e5fb3c row for row, and its figures are those of section 3.
 
 Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical), `make plots` (the datasheet curves, which are generated files), `make datasheet-table` (the datasheet's electrical table from the last full sign-off run), `make layout` (the drawn core into build/layout/), `make extract` (its extraction, below), `make picture` (its picture in doc/) and `make crossings` (every bench at the corners beyond the lock, outside CI, and the crossings table). `make power-sweep` drives the whole amplifier on transistors with a 4 GHz tone at each input power in both ranges at typical and records the points and P1dB in `doc/power_sweep.csv`, and `make touchstone` writes the mixed-mode S-parameters of both ranges at typical as Touchstone 2.0 files into build/touchstone/. `make tran-wave` writes the pulse-train waveform of the tran bench (build/tran_wave/spec/tran_wave/CORNER/tran_wave.csv, at typical unless WAVE_CORNER names another corner), which CI never writes. All three run from `records/tickpulse.toml`, outside CI. `make extract` writes the project's own extraction of the drawn core, build/layout/lna_core.extracted.spice, which both configurations name as the core's `extracted` netlist because signoff's pex cannot extract the isolbox. It runs `signoff extract` (Magic, with a netgen match that must report "Circuits match uniquely") on a generated copy of the schematic without its isolbox lines, folds identical parallel fingers into instances with m, keeps Magic's capacitors as written, reads each isolation well's drawn size and nets from Magic's extraction of the same GDS and adds its isolbox line, compares each resistor's body net and every device's size with the schematic, and prints the wiring on the core's outputs, cascode nodes and gates. After folding, each group of parallel transistors on the same nets must agree with the schematic in total width and length within 1% and in gate count exactly, and each resistor and capacitor in w, l and count within 1%; dummy fingers, with every terminal on one net, are left out as in the match. It fails on a missing, extra, floating or resized well, a ring on another net, a device of another size, a device on one side only or a netlist it cannot read.
 
