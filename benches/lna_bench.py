@@ -8,6 +8,7 @@ and the measurement share one ngspice session, so one mismatch sample."""
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 # One BLAS thread: the arrays here are small, and idle BLAS threads spin
@@ -20,12 +21,52 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tickpulse import bias, model, netlist, pulse, rf, tone, trim  # noqa: E402
+from tickpulse import bias, model, netlist, noise, pulse, rf, tone, trim  # noqa: E402
 from tickpulse.ngspice import Session, SimulationError         # noqa: E402
 
 CURVE_SWEEP = (2.5e9, 5.5e9, 61)
 NOISE_BAND_HZ = (2.5e9, 5.5e9)
 NOISE_POINTS = 13
+
+# Noise split at 4 GHz
+NOISE_GROUPS = ("source", "m1", "m2", "follower", "rf", "bleed", "load", "range", "input",
+                "gate_feed", "bias", "wells", "other")
+CORE_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rhigh": 3, "rsil": 3, "rppd": 3,
+               "cap_cmim":     2, "isolbox":      3}
+# Core devices by model and nets, because extraction renumbers them. MOS
+# nets are (drain, gate, source); two nets are the ends, either way round.
+CORE_NOISE = (("m1",        "sg13_lv_nmos", ("drain[pn]", "gate[pn]", "vss")),
+              ("m2",        "sg13_lv_nmos", ("out[pn]", "vcas", "drain[pn]")),
+              ("bleed",     "sg13_lv_pmos", ("out[pn]", "vbleed", "vdd")),
+              ("range",     "sg13_lv_nmos", (".*", "rangeon|rangeb|range_lo", ".*")),
+              ("range",     "sg13_lv_pmos", (".*", "rangeb|range_lo", "vdd")),
+              ("input",     "rhigh",        ("in[pn]", "vss")),
+              ("gate_feed", "rhigh",        ("vbias", "gate[pn]")),
+              ("range",     "rhigh",        ("(loadsw|fbsw|fbbot)[pn]", "vss")),
+              ("load",      "rsil",         ("out[pn]", "ld[pn]")),
+              ("range",     "rsil",         ("out[pn]", "loadtop[pn]")),
+              ("rf",        "rppd",         ("out[pn]", "feed[pn]")),
+              ("range",     "rppd",         ("out[pn]", "fbtop[pn]")),
+              ("input",     "cap_cmim",     ("in[pn]", "gate[pn]")),
+              ("rf",        "cap_cmim",     ("gate[pn]", "feed[pn]")),
+              ("range",     "cap_cmim",     ("loadtop[pn]", "loadsw[pn]")),
+              ("range",     "cap_cmim",     ("fbtop[pn]", "fbsw[pn]")),
+              ("range",     "cap_cmim",     ("gate[pn]", "fbbot[pn]")),
+              ("bias",      "cap_cmim",     ("vcas", "vss")),
+              ("wells",     "isolbox",      ("drain[pn]", "vdd", "vss")),
+              # dummies, and Magic's ties on floating nets
+              ("other",     "sg13_lv_nmos", ("vss", "vss", "vss", "vss")),
+              ("other",     "r",            ("net_.*", "0")))
+TOP_NOISE = (("source",   r"^rsrc[pn]_|^\w\.xtee[pn]\."),
+             ("follower", r"^\w\.xlna\.xfollow\."),
+             ("load",     r"^\w\.xlna\.xload\."),
+             ("input",    r"^\w\.xlna\.xinput\."),
+             ("bias",     r"^\w\.xlna\.x(bias|supply)\."),
+             # pin drivers and board supply of the testbench
+             ("other",    r"^(rtrim[0-3]|rrange)_|^\w\.xboard\."))
+SOURCE_RESISTORS = r"^rsrc[pn]_"
+SOURCE_AGREEMENT = 1e-3    # relative
+
 # Input power sweep on the whole LNA, 16 cycles read after 4 ns
 SWEEP_DBM = {"high": np.arange(-30.0, -3.0, 2.0), "low": np.arange(-22.0, 5.0, 2.0)}
 SWEEP_STOP_S = 8e-9
@@ -323,6 +364,37 @@ class Bench:
         frequency = np.real(self.session.vector("frequency"))
         return frequency, np.real(self.session.vector("onoise_spectrum")) ** 2
 
+    def noise_point(self, output, source, frequency_hz=CENTRE_HZ):
+        """Generator densities and total output density at one frequency,
+        from a noise run with its summary."""
+        before = set(self.session.plots())
+        self.run(f"noise {output} {source} lin 1 {frequency_hz} {frequency_hz} 1")
+        plots = [plot for plot in self.session.plots() if plot not in before
+                 and plot.startswith("noise") and "onoise_spectrum" in self.session.vectors(plot)]
+        if len(plots) != 1:
+            raise SimulationError(f"noise point left {len(plots)} spectrum plots")
+        self.run(f"setplot {plots[0]}")
+        frequency = np.real(self.session.vector("frequency"))
+        if frequency.size != 1 or abs(frequency[0] - frequency_hz) > 1e3:
+            raise SimulationError(f"noise point not at {frequency_hz / 1e9:g} GHz")
+        vectors = {name: float(np.real(self.session.vector(name))[0])
+                   for name in self.session.vectors(plots[0])}
+        return noise.generators(vectors)
+
+    def core_noise_rules(self):
+        """Rules that place the core's generators by instance name."""
+        if self.netlist_text is None:
+            self.netlist_text = self.env["netlist"].read_text()
+        # plain capacitors make no noise
+        devices = [device for device in netlist.elements(self.netlist_text, "lna_core", CORE_MODELS)
+                   if device.model != "c"]
+        groups = noise.place(devices, CORE_NOISE)
+        rules = []
+        for group in dict.fromkeys(groups.values()):
+            names = "|".join(re.escape(name) for name, each in groups.items() if each == group)
+            rules.append((group, rf"^\w\.xlna\.xcore\.(?:{names})[._]"))
+        return rules
+
     def network(self, start_hz, stop_hz, points, sweep="lin"):
         self.run(f"sp {sweep} {points} {start_hz} {stop_hz}")
         frequency = np.real(self.session.vector("frequency"))
@@ -489,6 +561,26 @@ def bench_noise():
     print(f"nf_db = {nf[centre_index(frequency)]:.4f}")
     np.savetxt(bench.env["dir"] / "nf_curve.csv", np.column_stack([frequency, nf]),
                delimiter=",", header="frequency_hz,nf_db", comments="")
+
+    # contributors at 4 GHz
+    parts, point = bench.noise_point("v(out_p,out_n)", "vacp")
+    centre = centre_index(frequency)
+    if not noise.agrees(point ** 2, total[centre]):
+        raise SimulationError(f"4 GHz noise point ({point:.6g} V/sqrt(Hz)) off the sweep's "
+                              f"{np.sqrt(total[centre]):.6g}")
+    shares = noise.split(parts, bench.core_noise_rules() + list(TOP_NOISE), point)
+    if set(shares) != set(NOISE_GROUPS):
+        raise SimulationError(f"noise groups {sorted(shares)} are not {sorted(NOISE_GROUPS)}")
+
+    # The source resistors' share must match the one taken from the ac
+    # transfer above, at the same temperature.
+    resistors = sum(value ** 2 for name, value in parts.items()
+                    if re.search(SOURCE_RESISTORS, name)) / point ** 2
+    if abs(resistors - source[centre] / total[centre]) > SOURCE_AGREEMENT * resistors:
+        raise SimulationError(f"source resistors carry {resistors:.4%} of the noise point, "
+                              f"{source[centre] / total[centre]:.4%} from the ac transfer")
+    for group in NOISE_GROUPS:
+        print(f"noise_{group}_pct = {100 * shares[group]:.4f}")
 
 
 def bench_s11():
@@ -660,7 +752,7 @@ def main():
         else:
             BENCHES[args.bench]()
     except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError,
-            tone.ToneError) as error:
+            tone.ToneError, noise.NoiseError, netlist.NetlistError) as error:
         sys.exit(f"{args.bench}: {error}")
 
 

@@ -3,7 +3,8 @@
 # =============================================================================
 import pytest
 
-from tickpulse.netlist import Device, NetlistError, instance, logical_lines, number, ports, transistors
+from tickpulse.netlist import (Device, NetlistError, elements, instance, logical_lines, number, ports,
+                               transistors)
 
 SCHEMATIC = """
 * core
@@ -134,3 +135,30 @@ def test_instance_fields():
 def test_garbled_instances_fail(line, message):
     with pytest.raises(NetlistError, match=message):
         instance(line, MODELS)
+
+
+# -----------------------------------------------------------------------------
+# Every device of a subcircuit
+# -----------------------------------------------------------------------------
+def test_elements_read_instances_and_plain_devices():
+    text = (".subckt lna_core outp ldp vss\n"
+            "xr outp ldp vss rsil w=4u l=32u\n"
+            "Rfloat0 net_1 0 1e15\n"
+            "Cw0 outp ldp 1.14e-14\n"
+            ".ends\n")
+    devices = elements(text, "lna_core", MODELS)
+    assert devices == [Device("xr", ["outp", "ldp", "vss"], "rsil", [("w", "4u"), ("l", "32u")]),
+                       Device("Rfloat0", ["net_1", "0"], "r", [("value", "1e15")]),
+                       Device("Cw0", ["outp", "ldp"], "c", [("value", "1.14e-14")])]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("r1 a b 1k noisy=0", "cannot read the device"),
+    ("c1 a b", "cannot read the device"),
+    ("v1 a 0 1", "cannot read the device"),
+    ("r1 a b 1kohm", "cannot read the value"),
+    ("xr outp ldp vss rppd w=1u", "unknown model"),
+])
+def test_elements_garbled_lines_fail(line, message):
+    with pytest.raises(NetlistError, match=message):
+        elements(f".subckt lna_core a b\n{line}\n.ends\n", "lna_core", MODELS)

@@ -171,3 +171,21 @@ def transistors(text, name, model, **nets):
         wanted = ", ".join(f"{terminal}={net}" for terminal, net in nets.items())
         raise NetlistError(f"no {model} in {name} with {wanted}")
     return found
+
+
+def elements(text, name, models):
+    """Every device of subcircuit name. Kit instances are read by instance(),
+    and plain resistors, capacitors and inductors (R1 a b 1k) become
+    two-node devices with their letter as model and their value as 'value'."""
+    devices = []
+    for line in subcircuit(text, name):
+        words = line.split()
+        letter = words[0][0].lower()
+        if letter == "x":
+            devices.append(instance(line, models))
+        elif letter in "rcl" and len(words) == 4:
+            number(words[3])
+            devices.append(Device(words[0], words[1:3], letter, [("value", words[3])]))
+        else:
+            raise NetlistError(f"cannot read the device '{line}'")
+    return devices
