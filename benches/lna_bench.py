@@ -20,7 +20,7 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tickpulse import bias, model, netlist, pulse, rf, tone, trim  # noqa: E402
+from tickpulse import admittance, bias, model, netlist, pulse, rf, tone, trim  # noqa: E402
 from tickpulse.ngspice import Session, SimulationError         # noqa: E402
 
 CURVE_SWEEP = (2.5e9, 5.5e9, 61)
@@ -66,6 +66,21 @@ WALK_STEP_S = 20e-9
 SETTLED_NODES = ("v(xlna.core_p)", "v(xlna.core_n)", "v(xlna.xcore.drainp)",
                  "v(xlna.xcore.drainn)", "v(xlna.vcas)", "v(xlna.vbias)", "i(vsupply)")
 
+# Branches at out_core and at the cascode node, read at the held code. The
+# gain bench loads copies of the core and the top with a zero-volt source
+# between each of these nodes and every instance on it.
+CORE_NODES = ("outp", "outn", "drainp", "drainn")
+TOP_NODES = ("core_p", "core_n")
+# the core's outp and outn are the top's core_p and core_n
+OUT_NODES = {"p": ("outp", "core_p"), "n": ("outn", "core_n")}
+# a whole core's probe at the top checks the top's rows, and is no row itself
+CORE_ROW = "core"
+# printing order of the rows
+OUT_BRANCHES = ("load", "bleed", "m2", "rf", "range_load", "range_feedback", "follower", "wiring")
+CASCODE_BRANCHES = ("m1", "m2", "well", "wiring")
+# the decomposition must give the core gain back within this
+CORE_CHECK_DB = 0.05
+
 
 # =============================================================================
 # Run folder and deck
@@ -91,13 +106,16 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
-def compose(env, deck):
-    """Header, cells, top and fixture ahead of the bench deck's body."""
+def compose(env, deck, probes=None):
+    """Header, cells, top and fixture ahead of the bench deck's body; with
+    probes, their probed copies of the cells and the top instead."""
     body = (ROOT / "benches" / deck).read_text().splitlines()
+    cells = probes.cells if probes else env["netlist"]
+    top = probes.top if probes else ROOT / "cells" / "lna_top.spice"
     lines = [f"* {deck} run",
              f".include {env['header']}",
-             f".include {env['netlist']}",
-             f".include {ROOT / 'cells' / 'lna_top.spice'}",
+             f".include {cells}",
+             f".include {top}",
              f".include {ROOT / 'benches' / 'fixture.spice'}"]
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
     lines.append(".end")
@@ -106,13 +124,101 @@ def compose(env, deck):
     return path
 
 
+# =============================================================================
+# Probed netlists
+# =============================================================================
+
+def _pins(device):
+    return dict(zip(netlist.TERMINALS, (name.lower() for name in device.nodes)))
+
+
+def _other_end(device, node):
+    """The other end of a resistor's body (its third terminal is the bulk)."""
+    body = [name.lower() for name in device.nodes[:2]]
+    return body[1 - body.index(node)] if node in body else None
+
+
+def out_core_branch(side):
+    """Branch of an instance on the core's output, by model and nets."""
+    out, drain = f"out{side}", f"drain{side}"
+    ends = {"rsil": {f"ld{side}": "load", f"loadtop{side}": "range_load"},
+            "rppd": {f"feed{side}": "rf", f"fbtop{side}": "range_feedback"}}
+
+    def classify(device):
+        pins = _pins(device)
+        if device.model == "c":
+            return "wiring"
+        if device.model in ends:
+            return ends[device.model].get(_other_end(device, out))
+        if device.model == "sg13_lv_nmos" and pins == {"d": out, "g": "vcas", "s": drain, "b": drain}:
+            return "m2"
+        if device.model == "sg13_lv_pmos" and pins == {"d": out, "g": "vbleed", "s": "vdd", "b": "vdd"}:
+            return "bleed"
+        return None
+    return classify
+
+
+def cascode_branch(side):
+    """Branch of an instance on the cascode node (M1's drain, M2's source)."""
+    out, drain = f"out{side}", f"drain{side}"
+
+    def classify(device):
+        pins = _pins(device)
+        if device.model == "c":
+            return "wiring"
+        if device.model == "isolbox" and device.nodes[0].lower() == drain:
+            return "well"
+        if device.model == "sg13_lv_nmos" and pins == {"d": drain, "g": f"gate{side}", "s": "vss", "b": "vss"}:
+            return "m1"
+        if device.model == "sg13_lv_nmos" and pins == {"d": out, "g": "vcas", "s": drain, "b": drain}:
+            return "m2"
+        return None
+    return classify
+
+
+def top_branch(device):
+    """Branch of an instance of lna_top on a core output."""
+    return {"lna_load": "wiring", "lna_follower": "follower", "lna_core": CORE_ROW}.get(device.model)
+
+
+class Probes:
+    """Probed copies of the cells and the top in the run folder, and the
+    branch of each probe source by node, keyed by its path in the bench."""
+
+    def __init__(self, env):
+        generated = "* Generated by benches/lna_bench.py for this run, do not edit:"
+        cells = env["netlist"].read_text()
+        self.labels = {}
+        for node in CORE_NODES:
+            side = node[-1]
+            classify = out_core_branch(side) if node.startswith("out") else cascode_branch(side)
+            cells, labels = admittance.probe(cells, "lna_core", node, classify)
+            self.labels[node] = {f"xlna.xcore.{source}": label for source, label in labels.items()}
+        top_path = ROOT / "cells" / "lna_top.spice"
+        top = top_path.read_text()
+        for node in TOP_NODES:
+            top, labels = admittance.probe(top, "lna_top", node, top_branch)
+            self.labels[node] = {f"xlna.{source}": label for source, label in labels.items()}
+
+        self.cells = env["dir"] / "cells_probed.spice"
+        self.cells.write_text(f"{generated} {env['netlist']} with zero-volt sources on "
+                              f"lna_core's {', '.join(CORE_NODES)}.\n" + cells)
+        self.top = env["dir"] / "lna_top_probed.spice"
+        self.top.write_text(f"{generated} {top_path.relative_to(ROOT)} with zero-volt sources on "
+                            f"lna_top's {', '.join(TOP_NODES)}.\n" + top)
+
+    def sources(self):
+        return [source for labels in self.labels.values() for source in labels]
+
+
 class Bench:
     def __init__(self, deck, settled_nodes=SETTLED_NODES, bias_node="v(xlna.vbias)", pins=True,
-                 session=None):
+                 session=None, probed=False):
         self.env = environment()
         os.chdir(self.env["dir"])
         self.session = session or Session(log_path=self.env["dir"] / "ngspice.log")
-        self.session.load(compose(self.env, deck))
+        self.probes = Probes(self.env) if probed else None
+        self.session.load(compose(self.env, deck, self.probes))
         self.sparam = deck == "sparam.sp"
         self.settled_nodes = settled_nodes
         self.bias_node = bias_node
@@ -405,9 +511,74 @@ class Bench:
         gate = differential("xlna.xcore.gatep", "xlna.xcore.gaten")
         core = differential("xlna.core_p", "xlna.core_n")
         out = differential("out_p", "out_n")
+        core_gain = 20 * np.log10(core[0] / gate[0])
         print(f"{prefix}match_db = {20 * np.log10(gate[0] / 0.5):.4f}")
-        print(f"{prefix}core_gain_db = {20 * np.log10(core[0] / gate[0]):.4f}")
+        print(f"{prefix}core_gain_db = {core_gain:.4f}")
         print(f"{prefix}follower_loss_db = {-20 * np.log10(out[0] / core[0]):.4f}")
+        return core_gain
+
+    def branch_rows(self, currents, voltages, nodes_p, nodes_n, skip=()):
+        labels = [{source: label for node in nodes for source, label in self.probes.labels[node].items()
+                   if label not in skip} for nodes in (nodes_p, nodes_n)]
+        return admittance.differential(currents, *labels, *voltages)
+
+    def branches(self, code, core_gain_db):
+        """Admittance of each branch at out_core and at the cascode node at
+        4 GHz, from one ac run at the state of the last gain reading, and
+        the core gain built back from them."""
+        if self.probes is None:
+            raise SimulationError("the branches need the probed netlists")
+        # every vector is saved: no save list is left after the walks
+        self.run("option keepopinfo")
+        self.run(f"ac lin 1 {CENTRE_HZ} {CENTRE_HZ}")
+        omega = 2 * np.pi * float(np.real(self.session.vector("frequency"))[0])
+        currents = {source: self.session.vector(f"v.{source}#branch")[0] for source in self.probes.sources()}
+        voltage = {name: self.session.vector(f"v({node})")[0] for name, node in (
+            ("out_p", "xlna.core_p"), ("out_n", "xlna.core_n"), ("cas_p", "xlna.xcore.drainp"),
+            ("cas_n", "xlna.xcore.drainn"), ("gate_p", "xlna.xcore.gatep"), ("gate_n", "xlna.xcore.gaten"))}
+        gm_op = self.device("sg13_lv_nmos", "gm", d="drainp", g="gatep")
+        # the op under this run is the checked one
+        key = (self.env["temp"], self.env["vdd"], code, False)
+        self.compare_settled("branches", self.analysis_op(), self.settled[key][0])
+        self.run("option keepopinfo=0")
+
+        out_v = (voltage["out_p"], voltage["out_n"])
+        # the top's rows on core_p, with the whole core among them
+        self.branch_rows(currents, out_v, ["core_p"], ["core_n"])
+        out, out_kcl = self.branch_rows(currents, out_v, OUT_NODES["p"], OUT_NODES["n"], skip=(CORE_ROW,))
+        cascode, cascode_kcl = self.branch_rows(currents, (voltage["cas_p"], voltage["cas_n"]),
+                                                ["drainp"], ["drainn"])
+        for prefix, rows, order in (("yout", out, OUT_BRANCHES), ("ycas", cascode, CASCODE_BRANCHES)):
+            for label in sorted(rows, key=lambda label: (order + (label,)).index(label)):
+                row = rows[label]
+                print(f"{prefix}_{label}_g_ms = {row.g_ms:.4f}")
+                print(f"{prefix}_{label}_b_ms = {row.b_ms:.4f}")
+        print(f"yout_kcl = {out_kcl:.3g}")
+        print(f"ycas_kcl = {cascode_kcl:.3g}")
+
+        y_out = {label: row.siemens for label, row in out.items()}
+        m2_current = y_out["m2"] * (voltage["out_p"] - voltage["out_n"])
+        m1_current = cascode["m1"].siemens * (voltage["cas_p"] - voltage["cas_n"])
+        share = abs(m2_current / m1_current)
+        m1_gm = abs(m1_current / (voltage["gate_p"] - voltage["gate_n"]))
+        load = 1 / sum(value for label, value in y_out.items() if label != "m2")
+        capacitance = sum(value for label, value in y_out.items() if label not in ("m2", "load")).imag / omega
+        rl = 1 / y_out["load"]
+        resistance, inductance = rl.real, rl.imag / omega
+        check = 20 * np.log10(m1_gm * share * abs(load))
+        print(f"cascode_share_db = {20 * np.log10(share):.4f}")
+        print(f"m1_gm_ms = {m1_gm * 1e3:.4f}")
+        print(f"load_ohm = {abs(load):.4f}")
+        print(f"load_deg = {np.degrees(np.angle(load)):.4f}")
+        print(f"out_core_pf = {capacitance * 1e12:.4f}")
+        print(f"load_r_ohm = {resistance:.4f}")
+        print(f"load_l_nh = {inductance * 1e9:.4f}")
+        print(f"load_m = {inductance / (resistance ** 2 * capacitance):.4f}")
+        print(f"gm_over_wc = {gm_op / (omega * capacitance):.4f}")
+        print(f"core_check_db = {check:.4f}")
+        if abs(check - core_gain_db) > CORE_CHECK_DB:
+            raise SimulationError(f"branches give {check:.4f} dB of core gain against "
+                                  f"{core_gain_db:.4f} dB: the decomposition is wrong")
 
 
 # =============================================================================
@@ -415,7 +586,7 @@ class Bench:
 # =============================================================================
 
 def bench_gain(hold=None):
-    bench = Bench("ac.sp")
+    bench = Bench("ac.sp", probed=True)
     code = bench.search()
     if hold is not None:
         code = hold
@@ -427,7 +598,8 @@ def bench_gain(hold=None):
         print(f"held_code = {code}")
     bench.check_settled("held", code)
     print(f"gain_db = {bench.gain_db()[1][0]:.4f}")
-    bench.split_db()
+    core_gain_db = bench.split_db()
+    bench.branches(code, core_gain_db)
     bench.operating_point()
 
 
@@ -660,7 +832,7 @@ def main():
         else:
             BENCHES[args.bench]()
     except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError,
-            tone.ToneError) as error:
+            tone.ToneError, admittance.AdmittanceError) as error:
         sys.exit(f"{args.bench}: {error}")
 
 

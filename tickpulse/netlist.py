@@ -31,18 +31,31 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?
 # -----------------------------------------------------------------------------
 # Lines and numbers
 # -----------------------------------------------------------------------------
-def logical_lines(text):
-    """Lines without comments, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+def code(raw):
+    """The part of one physical line before its comment, '' for a comment line."""
+    return raw.split("$")[0].split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+
+
+def statements(text):
+    """Each logical line as (first, stop, line): the physical lines
+    first to stop - 1 that it spans (comment lines between them included),
+    and the line without comments, continuation lines joined."""
+    found = []
+    for index, raw in enumerate(text.splitlines()):
+        line = code(raw)
         if not line.strip():
             continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
+        if line.lstrip().startswith("+") and found:
+            first, _, joined = found[-1]
+            found[-1] = (first, index + 1, joined + " " + line.lstrip()[1:])
         else:
-            lines.append(line.strip())
-    return lines
+            found.append((index, index + 1, line.strip()))
+    return found
+
+
+def logical_lines(text):
+    """Lines without comments, continuation lines joined."""
+    return [line for _, _, line in statements(text)]
 
 
 def number(text):
