@@ -41,10 +41,10 @@ vtrim0   trim0_drive 0 dc 0
 rtrim0   trim0_drive trim0 1k
 
 * core with its load inductors, bias and follower
-xcore    in_p in_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
+xcore    in_p in_n core_p core_n load_p load_n vbias vcas range_lo vdd vss lna_core
 xllp     load_p vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
 xlln     load_n vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
-xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
+xbias    trim3 trim2 trim1 trim0 vbias vcas vsfn vdd vss lna_bias
 xfollow  core_p core_n out_p out_n vsfn vdd vss lna_follower
 xmixer   out_p  out_n  vss mixer_port
 

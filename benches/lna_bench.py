@@ -29,7 +29,7 @@ NOISE_BAND_HZ = (2.5e9, 5.5e9)
 NOISE_POINTS = 13
 
 # Noise split at 4 GHz
-NOISE_GROUPS = ("source", "m1", "m2", "follower", "rf", "bleed", "load", "range", "input",
+NOISE_GROUPS = ("source", "m1", "m2", "follower", "rf", "load", "range", "input",
                 "gate_feed", "bias", "wells", "other")
 CORE_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rhigh": 3, "rsil": 3, "rppd": 3,
                "cap_cmim":     2, "isolbox":      3}
@@ -37,7 +37,6 @@ CORE_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rhigh": 3, "rsil": 3, "rpp
 # nets are (drain, gate, source); two nets are the ends, either way round.
 CORE_NOISE = (("m1",        "sg13_lv_nmos", ("drain[pn]", "gate[pn]", "vss")),
               ("m2",        "sg13_lv_nmos", ("out[pn]", "vcas", "drain[pn]")),
-              ("bleed",     "sg13_lv_pmos", ("out[pn]", "vbleed", "vdd")),
               ("range",     "sg13_lv_nmos", (".*", "rangeon|rangeb|range_lo", ".*")),
               ("range",     "sg13_lv_pmos", (".*", "rangeb|range_lo", "vdd")),
               ("input",     "rhigh",        ("in[pn]", "vss")),
@@ -117,7 +116,7 @@ OUT_NODES = {"p": ("outp", "core_p"), "n": ("outn", "core_n")}
 # a whole core's probe at the top checks the top's rows, and is no row itself
 CORE_ROW = "core"
 # printing order of the rows
-OUT_BRANCHES = ("load", "bleed", "m2", "rf", "range_load", "range_feedback", "follower", "wiring")
+OUT_BRANCHES = ("load", "m2", "rf", "range_load", "range_feedback", "follower", "wiring")
 CASCODE_BRANCHES = ("m1", "m2", "well", "wiring")
 # the decomposition must give the core gain back within this
 CORE_CHECK_DB = 0.05
@@ -193,8 +192,6 @@ def out_core_branch(side):
             return ends[device.model].get(_other_end(device, out))
         if device.model == "sg13_lv_nmos" and pins == {"d": out, "g": "vcas", "s": drain, "b": drain}:
             return "m2"
-        if device.model == "sg13_lv_pmos" and pins == {"d": out, "g": "vbleed", "s": "vdd", "b": "vdd"}:
-            return "bleed"
         return None
     return classify
 
@@ -554,13 +551,10 @@ class Bench:
         for side in ("p", "n"):
             m1 = {"d": f"drain{side}", "g": f"gate{side}"}
             m2 = {"d": f"out{side}", "g": "vcas", "s": f"drain{side}"}
-            bleed = {"d": f"out{side}", "g": "vbleed"}
             for name, nets in (("m1", m1), ("m2", m2)):
                 margins[name].append(self.device("sg13_lv_nmos", "vds", **nets)
                                      - self.device("sg13_lv_nmos", "vdss", **nets))
-            # RL carries M2's current less the bleed's
-            load = (self.device("sg13_lv_nmos", "ids", **m2)
-                    - abs(self.device("sg13_lv_pmos", "ids", **bleed)))
+            load = self.device("sg13_lv_nmos", "ids", **m2)
             drop = self.level(f"v(xlna.load_{side})") - self.level(f"v(xlna.core_{side})")
             gm_rl.append(self.device("sg13_lv_nmos", "gm", **m1) * drop / load)
         m1_margin, m2_margin = min(margins["m1"]), min(margins["m2"])

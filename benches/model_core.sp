@@ -40,8 +40,8 @@ vtrim0   trim0_drive 0 dc {trim0*vdd} pwl(0 {powered*trim0*vdd} {ramp} {trim0*vd
 rtrim0   trim0_drive trim0 1k
 
 * block
-xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
+xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas range_lo vdd vss lna_core
 xload    core_p core_n load_p load_n vdd vss lna_load
-xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
-xsupply  vbias vcas vbleed vsfn range_lo vdd vss lna_supply
+xbias    trim3 trim2 trim1 trim0 vbias vcas vsfn vdd vss lna_bias
+xsupply  vbias vcas vsfn range_lo vdd vss lna_supply
 .end

@@ -42,6 +42,6 @@ rtrim0   trim0_drive trim0 1k
 * block
 xfollow  core_p core_n out_p out_n vsfn vdd vss lna_follower
 xoutput  out_p out_n vss lna_output
-xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
-xsupply  vbias vcas vbleed vsfn range_lo vdd vss lna_supply
+xbias    trim3 trim2 trim1 trim0 vbias vcas vsfn vdd vss lna_bias
+xsupply  vbias vcas vsfn range_lo vdd vss lna_supply
 .end

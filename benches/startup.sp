@@ -4,7 +4,7 @@
 * =============================================================================
 * The bias drives what the core and follower present at its outputs: rhigh
 * with the M1 gate capacitance on vbias, the cascode gates and decoupling on
-* vcas, the bleed and sink gates on vbleed and vsfn.
+* vcas, the sink gates on vsfn.
 .include benches/fixture.spice
 .param ramp_us=1
 .param ramp={ramp_us*1u} stop={ramp_us*1u+4u}
@@ -17,7 +17,7 @@ vtrim2   trim2 0 dc 0
 vtrim1   trim1 0 dc 0
 vtrim0   trim0 0 dc 0
 
-xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
+xbias    trim3 trim2 trim1 trim0 vbias vcas vsfn vdd vss lna_bias
 
 * loads
 xrbp     vbias gate_p vss rhigh w=0.5u l=10u
@@ -25,7 +25,6 @@ xrbn     vbias gate_n vss rhigh w=0.5u l=10u
 cgp      gate_p vss 5p
 cgn      gate_n vss 5p
 ccas     vcas vss 5p
-cbleed   vbleed vss 0.5p
 csfn     vsfn vss 1p
 
 .tran 2n {stop}

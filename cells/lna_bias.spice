@@ -3,7 +3,7 @@
 * Constant-gm bias, trim DAC and references for the LNA
 * ============================================================================
 
-.subckt lna_bias trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss
+.subckt lna_bias trim3 trim2 trim1 trim0 vbias vcas vsfn vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -21,7 +21,11 @@ xmn4       pgate           vcas            wide_drain      vss             sg13_
 
 * The cascodes above hold MN1 and MN2 at equal Vds. Without them the Vds
 * mismatch follows the supply, and gm x R fell a further 0.9 dB at ss_cold.
-xrref      wide_source     vss             vss                             rsil          w=2u     l=253u          $ about 0.9 kohm, sets 166 uA and 0.5 mA at code 8 (tt)
+* Rref is rsil with rppd in series. At 4 GHz the load is reactive, so the
+* gain follows gm rather than gm x RL, and rsil alone (+3100 ppm/K) moved gm
+* by -15% at 85 C. A third of it in rsil gives about +1100 ppm/K.
+xrref      wide_source     ref_mid         vss                             rsil          w=2u     l=80u           $ about 0.28 kohm
+xrrefp     ref_mid         vss             vss                             rppd          w=2u     l=4.65u         $ about 0.6 kohm, with rref 166 uA at code 8 (tt)
 
 * PMOS mirror
 * PMOS fingers stay at 3 um in every mirror and leg. Fingers wider than about
@@ -90,10 +94,6 @@ xm1r       replica_mid     vbias           vss             vss             sg13_
 * ----------------------------------------------------------------------------
 * References
 * ----------------------------------------------------------------------------
-
-* bleed reference
-xbleedcopy vbleed          vbias           vss             vss             sg13_lv_nmos  w=3u     l=0.13u  m=4    as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 0.45 I_rep, so the core bleed runs at a quarter of M1
-xbleed     vbleed          vbleed          vdd             vdd             sg13_lv_pmos  w=2u     l=0.2u   m=4    as=0.38p ad=0.38p ps=2.38u pd=2.38u  $ four units of the core bleed (2 um, 0.2 um)
 
 * follower sink reference
 xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=24   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 4.8 units, 94 uA at tt

@@ -2,7 +2,7 @@
 * lna_core.spice  Shunt-feedback cascode LNA core with gain range
 * ============================================================================
 
-.subckt lna_core inp inn outp outn ldp ldn vbias vcas vbleed range_lo vdd vss
+.subckt lna_core inp inn outp outn ldp ldn vbias vcas range_lo vdd vss
 
 * ----------------------------------------------------------------------------
 * Input coupling and gate bias
@@ -51,27 +51,23 @@ xiso2n  drainn    vdd       vss                     isolbox       w=17.25u  l=60
 xccas   vcas      vss       cap_cmim                w=52u     l=52u
 
 * ----------------------------------------------------------------------------
-* Load and bleed
+* Load
 * ----------------------------------------------------------------------------
 
-* RL 58 ohm
-xrlp    outp      ldp       vss       rsil          w=4u      l=32u
-xrln    outn      ldn       vss       rsil          w=4u      l=32u
-
-* The bleed carries a quarter of the M1 current at high overdrive. A larger
-* share held out_core up with a longer RL, but left the bleed at the edge of
-* saturation at tt, where its 2.9 mS of output conductance and 100 fF held
-* the core gain 1.5 dB lower.
-xmblp   outp      vbleed    vdd       vdd           sg13_lv_pmos  w=2u      l=0.2u   m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xmbln   outn      vbleed    vdd       vdd           sg13_lv_pmos  w=2u      l=0.2u   m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u
+* RL 50 ohm carries all of M2's current. A PMOS bleed that carried a quarter
+* of it put 1.1 + j1.0 mS and 6% of the output noise on out_core at tt, and
+* removing it gave 1.4 dB more at code 15.
+xrlp    outp      ldp       vss       rsil          w=4u      l=27.5u
+xrln    outn      ldn       vss       rsil          w=4u      l=27.5u
 
 * ----------------------------------------------------------------------------
 * Shunt feedback
 * ----------------------------------------------------------------------------
 
-* Rf 360 ohm, Cf 0.73 pF
-xrfp    outp      feedp     vss       rppd          w=2u      l=2.5u
-xrfn    outn      feedn     vss       rppd          w=2u      l=2.5u
+* Rf 500 ohm, Cf 0.73 pF. The closed-loop gain approaches Rf over the source
+* resistance, so Rf sets the ceiling that the core gain is pressed under.
+xrfp    outp      feedp     vss       rppd          w=2u      l=3.5u
+xrfn    outn      feedn     vss       rppd          w=2u      l=3.5u
 xcfp    gatep     feedp     cap_cmim                w=22u     l=22u
 xcfn    gaten     feedn     cap_cmim                w=22u     l=22u
 

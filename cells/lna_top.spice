@@ -69,7 +69,7 @@ xwon     out_n vss cparasitic c=30f
 * no tail source the core's common-mode loop runs through that resonance. The
 * damped branch is twice the undamped cap and its rsil is near sqrt(L/C), so
 * the supply impedance stays flat (2 ohm left Rollett K at 0.51 at ff_cold).
-.subckt lna_supply vbias vcas vbleed vsfn range_lo vdd vss
+.subckt lna_supply vbias vcas vsfn range_lo vdd vss
 xdecap   vdd decap_mid cap_cmim w=80u l=80u           $ 9.6 pF
 xdecapb  decap_mid vss cparasitic c=0.96p             $ bottom plate, estimated
 xdecap3  vdd decap_mid cap_cmim w=80u l=80u           $ 9.6 pF
@@ -81,7 +81,6 @@ xdecap2  vdd vss cap_cmim w=80u l=80u                 $ 9.6 pF undamped
 xwrange  range_lo vss cparasitic c=10f
 xwbias   vbias vss cparasitic c=20f
 xwcas    vcas vss cparasitic c=20f
-xwbleed  vbleed vss cparasitic c=20f
 xwsfn    vsfn vss cparasitic c=20f
 .ends lna_supply
 
@@ -92,10 +91,10 @@ xwsfn    vsfn vss cparasitic c=20f
 * follower apart, so every part of the top belongs to exactly one of them.
 .subckt lna_top rfin_p rfin_n out_p out_n range_lo trim3 trim2 trim1 trim0 vdd vss
 xinput   rfin_p rfin_n gate_p gate_n vdd vss lna_input
-xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas vbleed range_lo vdd vss lna_core
+xcore    gate_p gate_n core_p core_n load_p load_n vbias vcas range_lo vdd vss lna_core
 xload    core_p core_n load_p load_n vdd vss lna_load
-xbias    trim3 trim2 trim1 trim0 vbias vcas vbleed vsfn vdd vss lna_bias
+xbias    trim3 trim2 trim1 trim0 vbias vcas vsfn vdd vss lna_bias
 xfollow  core_p core_n out_p out_n vsfn vdd vss lna_follower
 xoutput  out_p out_n vss lna_output
-xsupply  vbias vcas vbleed vsfn range_lo vdd vss lna_supply
+xsupply  vbias vcas vsfn range_lo vdd vss lna_supply
 .ends lna_top
