@@ -75,11 +75,12 @@ xcfn    gaten     feedn     cap_cmim                w=22u     l=22u
 * Low-range load branch
 * ----------------------------------------------------------------------------
 
-* RL_lo 145 ohm, 0.29 pF, switch 31 ohm at ss_hot. The branch is kept light
-* because its off-state load costs gain and S11 in the high range, and the
-* feedback branch below sets most of the step.
-xrllp   outp      loadtopp  vss       rsil          w=2u      l=40u
-xrlln   outn      loadtopn  vss       rsil          w=2u      l=40u
+* RL_lo 140 ohm is rppd like Rf and Rf_lo, so that rsil's temperature
+* coefficient stays out of the step. With 0.29 pF and a 31 ohm switch at
+* ss_hot, the branch is kept light because its off-state load costs gain and
+* S11 in the high range, and the feedback branch below sets most of the step.
+xrllp   outp      loadtopp  vss       rppd          w=4u      l=2u
+xrlln   outn      loadtopn  vss       rppd          w=4u      l=2u
 xclp    loadtopp  loadswp   cap_cmim                w=14u     l=14u
 xcln    loadtopn  loadswn   cap_cmim                w=14u     l=14u
 
