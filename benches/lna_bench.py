@@ -43,9 +43,9 @@ CORE_NOISE = (("m1",        "sg13_lv_nmos", ("drain[pn]", "gate[pn]", "vss")),
               ("gate_feed", "rhigh",        ("vbias", "gate[pn]")),
               ("range",     "rhigh",        ("(loadsw|fbsw|fbbot)[pn]", "vss")),
               ("load",      "rsil",         ("out[pn]", "ld[pn]")),
-              ("range",     "rsil",         ("out[pn]", "loadtop[pn]")),
               ("rf",        "rppd",         ("out[pn]", "feed[pn]")),
               ("range",     "rppd",         ("out[pn]", "fbtop[pn]")),
+              ("range",     "rppd",         ("out[pn]", "loadtop[pn]")),
               ("input",     "cap_cmim",     ("in[pn]", "gate[pn]")),
               ("rf",        "cap_cmim",     ("gate[pn]", "feed[pn]")),
               ("range",     "cap_cmim",     ("loadtop[pn]", "loadsw[pn]")),
@@ -122,6 +122,16 @@ CASCODE_BRANCHES = ("m1", "m2", "well", "wiring")
 CORE_CHECK_DB = 0.05
 
 
+# Newton from zero fails on some codes and corners (the input ESD diode runs
+# to NaN, then gmin and source stepping give up), and which ones changes
+# with any perturbation of the circuit. Such an analysis is run again with
+# gmin moved a decade either way, which converged at every case met.
+ANALYSES = ("op", "ac", "sp", "noise")
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|"
+                       r"Timestep too small", re.IGNORECASE)
+DEFAULT_GMIN = 1e-12
+RETRY_GMIN = (1e-13, 1e-11)
+
 # =============================================================================
 # Run folder and deck
 # =============================================================================
@@ -181,8 +191,8 @@ def _other_end(device, node):
 def out_core_branch(side):
     """Branch of an instance on the core's output, by model and nets."""
     out, drain = f"out{side}", f"drain{side}"
-    ends = {"rsil": {f"ld{side}": "load", f"loadtop{side}": "range_load"},
-            "rppd": {f"feed{side}": "rf", f"fbtop{side}": "range_feedback"}}
+    ends = {"rsil": {f"ld{side}": "load"},
+            "rppd": {f"feed{side}": "rf", f"fbtop{side}": "range_feedback", f"loadtop{side}": "range_load"}}
 
     def classify(device):
         pins = _pins(device)
@@ -250,6 +260,8 @@ class Probes:
 
 
 class Bench:
+    op_retries = 0
+
     def __init__(self, deck, settled_nodes=SETTLED_NODES, bias_node="v(xlna.vbias)", pins=True,
                  session=None, probed=False):
         self.env = environment()
@@ -265,7 +277,31 @@ class Bench:
         self.settled = {}
 
     def run(self, text):
-        self.session.command(text)
+        """Run a command. An analysis whose op does not converge is run
+        again with another gmin, and every op is still compared with the
+        settled state before a figure is taken from it."""
+        try:
+            self.session.command(text)
+            return
+        except SimulationError as error:
+            if text.split()[0] not in ANALYSES or not OP_FAILED.search(str(error)):
+                raise
+            failure = error
+        try:
+            for gmin in RETRY_GMIN:
+                self.session.command(f"option gmin={gmin:g}")
+                self.session.command(f"echo op retried at gmin {gmin:g}")
+                try:
+                    self.session.command(text)
+                    Bench.op_retries += 1
+                    return
+                except SimulationError as error:
+                    if not OP_FAILED.search(str(error)):
+                        raise
+                    failure = error
+            raise failure
+        finally:
+            self.session.command(f"option gmin={DEFAULT_GMIN:g}")
 
     # -------------------------------------------------------------------------
     # Conditions
@@ -917,6 +953,7 @@ def main():
             BENCHES[args.bench](wave=True)
         else:
             BENCHES[args.bench]()
+        print(f"op_retries = {Bench.op_retries}")
     except (SimulationError, rf.ReadError, trim.TrimError, pulse.PulseError,
             tone.ToneError, noise.NoiseError, netlist.NetlistError,
             admittance.AdmittanceError) as error:

@@ -256,6 +256,7 @@ def main():
     print(f"nf_db = {float(lna['high'].nf_db(centre)[0]):.4f}")
     print(f"p1db_high_dbm = {lna['high'].p1db_dbm():.4f}")
     print(f"p1db_low_dbm = {lna['low'].p1db_dbm():.4f}")
+    print(f"op_retries = {Bench.op_retries}")
 
     # curves for the datasheet plots
     frequency = np.linspace(*lna_bench.CURVE_SWEEP)

@@ -111,7 +111,7 @@ xcasleg3   cascode_foot    leg3            vdd             vdd             sg13_
 xcasleg2   cascode_foot    leg2            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=4    as=0.57p ad=0.57p ps=3.38u pd=3.38u
 xcasleg1   cascode_foot    leg1            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=2    as=0.57p ad=0.57p ps=3.38u pd=3.38u
 xcasleg0   cascode_foot    leg0            vdd             vdd             sg13_lv_pmos  w=3u     l=1u     ng=1
-xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=3.9u   l=0.13u  ng=1   $ M2 / 113 in width, bulk on source
+xm2c       cascode_foot    cascode_foot    cascode_mid     cascode_mid     sg13_lv_nmos  w=4.5u   l=0.13u  ng=1   $ M2 / 98 in width, bulk on source, below M2's density so vcas sits 2 mV lower at ss_hot
 xisocas    cascode_mid     vdd             vss                             isolbox       w=6u     l=6u            $ isolation well of M2c, estimated
 xm1c       cascode_mid     cascode_foot    vss             vss             sg13_lv_nmos  w=0.90u  l=0.13u  ng=1   $ width sets VDS1
 xrcas      cascode_foot    vcas            vss                             rppd          w=0.5u   l=20u           $ about 10 kohm, 45 ns with the decoupling

@@ -42,10 +42,12 @@ xwgn     gate_n vss cparasitic c=30f
 * -----------------------------------------------------------------------------
 .subckt lna_load core_p core_n load_p load_n vdd vss
 
-* Lload 2.5 nH. At 3.5 nH the load rang with out_core near 3.4 GHz, the gain
+* Lload 2.4 nH. At 3.5 nH the load rang with out_core near 3.4 GHz, the gain
 * at 4 GHz followed 1/R^2 of rsil and the ripple reached 1.36 dB at ss_hot_rc.
-xllp     load_p vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
-xlln     load_n vdd vss lna_inductor l=2.5n fsrf=25g csub=40f
+* Between 2.4 and 2.6 nH the top of the band droops at ss_hot_rc as it rises
+* at ff_cold, and 2.4 nH holds both under 1 dB.
+xllp     load_p vdd vss lna_inductor l=2.4n fsrf=25g csub=40f
+xlln     load_n vdd vss lna_inductor l=2.4n fsrf=25g csub=40f
 
 * wire loads at the core outputs, estimated
 xwcp     core_p vss cparasitic c=30f

@@ -10,7 +10,10 @@ then held over supply and temperature.
 import math
 
 CODES = range(16)
-TARGET_DB = 13.0
+# Above 13 dB so that the held code centres the spread over supply and
+# temperature: from 27 C and 1.2 V the gain falls about 2.2 dB at ss_hot_rc
+# and rises about 1.3 dB at ff_cold.
+TARGET_DB = 13.2
 
 
 class TrimError(ValueError):

@@ -17,6 +17,10 @@ import numpy as np                    # noqa: E402
 from matplotlib.lines import Line2D   # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tickpulse.trim import TARGET_DB   # noqa: E402
+
 RUNS = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_hot", "ss_hot_rc", "ss_cold", "ff_cold")
@@ -28,7 +32,6 @@ LARGEST_BYTES = 150_000
 BAND_GHZ = (3.1, 4.9)
 S11_LIMIT_DB = -6.0
 NF_LIMIT_DB = 4.5
-TARGET_DB = 13.0
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
