@@ -536,3 +536,298 @@ commit 05b88ff, named in each entry.
        the model's gain at tt is 4.78 dB (``signoff sim
        signoff/tickpulse.toml model --corner tt``), so model_gain fails.
 
+
+8 Margin on the extraction
+==========================
+
+Every row is taken on the drawn core's extraction, and the extraction took
+the margin of the schematic. The budgets below were printed by the gain and
+noise benches on the extraction of commit 2e5fb3c's core (``signoff sim
+signoff/tickpulse.toml gain --corner tt,ss_hot_rc`` and the same for the
+noise bench, on commits b20966d and 3a6ea9c, whose circuits are those of
+2e5fb3c), at code 15. Each designed attempt below names the rows that it
+works on.
+
+8.1 Budget at the start
+-----------------------
+
+Each admittance is the branch current over the node voltage at 4 GHz in the
+differential mode, from one AC run at the held code. The rows of a node sum
+to zero. M2's row at out_core and M1's row at the cascode node carry the
+signal current, so they appear as sources.
+
+.. list-table:: Admittance at out_core, 4 GHz, code 15 (mS, G / B)
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Branch
+     - tt
+     - ss_hot_rc
+   * - RL with Lload
+     - 7.14 / -7.42
+     - 6.99 / -5.56
+   * - Bleed
+     - 1.09 / 1.05
+     - 0.76 / 1.05
+   * - M2's drain
+     - -11.68 / -3.90
+     - -11.00 / -6.39
+   * - Rf to the gate
+     - 2.89 / 0.88
+     - 2.57 / 1.02
+   * - Low-range load branch, off
+     - 0.13 / 1.03
+     - 0.18 / 1.03
+   * - Low-range feedback branch, off
+     - 0.14 / 1.62
+     - 0.13 / 1.65
+   * - Follower input
+     - 0.14 / 4.09
+     - 0.14 / 4.52
+   * - Wiring
+     - 0.14 / 2.65
+     - 0.23 / 2.67
+
+.. list-table:: Admittance at the cascode node, 4 GHz, code 15 (mS, G / B)
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Branch
+     - tt
+     - ss_hot_rc
+   * - M1's drain
+     - -71.56 / -33.76
+     - -55.92 / -34.66
+   * - M2's source and bulk
+     - 75.40 / 17.56
+     - 59.38 / 15.58
+   * - Isolation well
+     - 0.00 / 17.45
+     - 0.00 / 18.30
+   * - Wiring
+     - -3.84 / -1.25
+     - -3.46 / 0.78
+
+The core gain is M1's AC drain current per gate volt, times the share of it
+that M2 passes to out_core, times the load impedance. These figures are
+given in the next table.
+
+.. list-table:: Core gain and load, 4 GHz, code 15
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - tt
+     - ss_hot_rc
+   * - M1 drain current per gate volt (mS)
+     - 85.1
+     - 62.2
+   * - Share reaching out_core (dB)
+     - -2.05
+     - -2.85
+   * - Load impedance (ohm, degrees)
+     - 81.2, -18.5
+     - 78.6, -30.1
+   * - out_core capacitance without M2 and the load (pF)
+     - 0.450
+     - 0.475
+   * - R and L of the load branch (ohm, nH)
+     - 67.4, 2.78
+     - 87.6, 2.77
+   * - load_m = L / (R^2 C)
+     - 1.36
+     - 0.76
+   * - gm x RL, gm / (omega C)
+     - 5.65, 8.60
+     - 5.55, 5.99
+   * - Core gain, M1's gate to out_core (dB)
+     - 14.74
+     - 10.94
+
+The noise split is given below as shares of the output noise at 4 GHz. The
+source resistors are taken at the corner's temperature.
+
+.. list-table:: Output noise at 4 GHz, code 15 (%)
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Contributor
+     - tt
+     - ss_hot_rc
+   * - Source and bias tees
+     - 42.4
+     - 33.8
+   * - M1
+     - 14.1
+     - 14.5
+   * - M2
+     - 4.0
+     - 6.1
+   * - Follower with its sink and boost
+     - 13.0
+     - 20.9
+   * - Rf
+     - 11.6
+     - 9.5
+   * - Bleed
+     - 5.9
+     - 6.5
+   * - RL and Lload
+     - 2.2
+     - 3.2
+   * - Input network
+     - 6.5
+     - 5.1
+   * - Range branches, gate feeds, bias
+     - 0.3
+     - 0.3
+
+The largest loss is at the cascode node. Of M1's current, only -2.05 and
+-2.85 dB reach out_core. The isolation well's junction (17 to 18 mS, about
+0.7 pF) and M2's own capacitance lie in that loss, together with M2's drain
+capacitance, which the share counts. Outside the cascode, the closed loop
+limits the gain. The input term is 1 / (1 + Rs (1 + A) / Zf), so a larger
+core gain A lowers the input match term. At tt, 1 dB of core gain gives
+about 0.6 dB of whole gain, and the ceiling is set by Rf over the source
+resistance. NF 4.5 dB at 85 C needs the source at 40.4% of the output noise
+at the corner's temperature.
+
+8.2 Attempts
+------------
+
+Each attempt was run on its own extraction at the five corners (``signoff
+sim signoff/tickpulse.toml BENCH --corner CORNER --samples 0`` for the gain,
+flatness, noise, current and gain_code15 benches, on scratch copies of the
+branch named in each attempt). The gain is the gain after trim at 4 GHz, and
+the code is the one that the corner's process picks at 27 C and 1.2 V.
+
+Attempt 1 works on out_core's loads and on the loop. The bleed put
+1.09 + j1.05 mS on out_core and 5.9% of the output noise (6.5% at
+ss_hot_rc), and it was needed only to hold out_core up against the drop on
+RL. It is removed, and RL goes from 58 to 50 ohm to hold the drop. The core
+gain is pressed under the closed loop, whose ceiling is Rf over the source
+resistance, so Rf goes from 360 to 500 ohm. The figures are from commit
+4577316 with the bias's reference resistor in rsil alone, as before.
+
+.. list-table:: Attempt 1, no bleed, RL 50 ohm, Rf 500 ohm
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code at 27 C (gain at code 15, dB)
+     - 6 (14.27)
+     - 0 (14.96)
+     - 11 (13.59)
+     - 0 (14.96)
+     - 1 (14.52)
+   * - Gain after trim (dB)
+     - 12.99
+     - 9.55
+     - 9.84
+     - 13.80
+     - 15.24
+   * - Flatness (+/- dB)
+     - 0.50
+     - 0.91
+     - 1.29
+     - 0.87
+     - 1.10
+   * - NF (dB)
+     - 3.76
+     - 5.72
+     - 4.91
+     - 3.30
+     - 2.95
+   * - Cascode margin (mV)
+     - 51
+     - 44
+     - 47
+     - 51
+     - 54
+   * - Follower loss (dB)
+     - 2.49
+     - 2.89
+     - 3.89
+     - 2.08
+     - 1.44
+
+Code 15 now gives 13.6 to 15.0 dB at 27 C, 1.1 to 2.5 dB more than before,
+and the supply current at tt is 26.6 mA at code 6. The gain moved with
+temperature far more than the trim can hold, so the window broke at both
+ends. ss_hot_rc lost 3.2 dB from 27 C and 1.2 V at its held code, and
+ff_cold gained 2.2 dB. The ss process with low resistance picks code 0, so
+M1 runs 4.6 mA at ss_hot and its NF is 5.72 dB. At 4 GHz the load is
+reactive, so the gain follows gm, and the rsil reference (+3100 ppm/K)
+moves gm by -15% at 85 C and +17% at -20 C. That drift, not the load, is the
+next term.
+
+Attempt 2 works on the gm term of the budget (M1's drain current per gate
+volt, 85.1 mS at tt against 62.2 mS at ss_hot_rc). The reference resistor
+becomes rsil (0.28 kohm) in series with rppd (0.6 kohm), so its temperature
+coefficient falls to about +1100 ppm/K, at the same value at 27 C. The
+specification's rsil stays in the multiplier. The gain's tracking of gm x RL
+over temperature is traded for a gm that holds, because at 4 GHz the gain
+follows gm. The figures are from commit 4577316.
+
+.. list-table:: Attempt 2, reference resistor of rsil and rppd
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code at 27 C (gain at code 15, dB)
+     - 8 (14.06)
+     - 3 (14.72)
+     - 12 (13.49)
+     - 3 (14.72)
+     - 3 (14.47)
+   * - Gain after trim (dB)
+     - 13.06
+     - 10.95
+     - 10.81
+     - 13.37
+     - 14.27
+   * - Flatness (+/- dB)
+     - 0.49
+     - 0.70
+     - 1.15
+     - 0.80
+     - 1.04
+   * - NF (dB)
+     - 3.67
+     - 4.95
+     - 4.50
+     - 3.41
+     - 3.23
+   * - Cascode margin (mV)
+     - 52
+     - 49
+     - 47
+     - 54
+     - 54
+   * - Follower loss (dB)
+     - 2.63
+     - 2.91
+     - 3.60
+     - 2.38
+     - 1.86
+
+Every gain after trim now lies between 10.8 and 14.3 dB. The drift from
+27 C and 1.2 V is -2.2 dB at ss_hot_rc and +1.3 dB at ff_cold, 3.5 dB in
+all against 4.24 dB before. The supply current at tt is 26.5 mA at code 8.
+Flatness still misses at ss_hot_rc (1.15 dB, the top of the band droops)
+and at ff_cold (1.04 dB, the top rises). NF misses at ss_hot (4.95 dB) and,
+by 0.002 dB, at ss_hot_rc. The cascode margin misses at the two hot corners
+(47 and 49 mV), and the vcas reserve at code 15 falls to 149 mV at ss_hot
+against 150 mV. At ss_hot_rc the share of M1's current that reaches out_core
+is -3.10 dB, and M2 carries 6.9% of the noise (8.7% at ss_hot). Both come
+from the cascode node, which is the next term.
