@@ -20,7 +20,7 @@ from tickpulse.netlist import Device, NetlistError, instance, number, ports, sub
 NETLIST = os.path.join(ROOT, "cells", "lna_core.spice")
 PCELL_DIR = os.path.join(ROOT, "build", "layout", "pcells")
 OUTPUT = os.path.join(ROOT, "build", "layout", "lna_core.gds")
-PORTS = "inp inn outp outn ldp ldn vbias vcas vbleed range_lo vdd vss".split()
+PORTS = "inp inn outp outn ldp ldn vbias vcas range_lo vdd vss".split()
 
 # -----------------------------------------------------------------------------
 # Kit layers and rules (um)
@@ -53,6 +53,7 @@ STRIP_DROP   = 0.4          # source strips down to the source bus
 DRAIN_M2     = 1.75         # drain bus clear of the gate rail below it
 SHORT_RISE   = 0.3          # drain bus right over the active, gate on the source side
 DRAIN_BUS    = 2.0
+OUT_DROP     = 6.3          # out_core line below the supply bar
 GATE_RAIL    = 1.0
 CASCODE_RAIL = 0.5
 PAIR_RAIL    = 2.0          # holds the two gate lines of the pair apart
@@ -502,12 +503,11 @@ class Core:
     def half(self, side):
         half = self.world.sub(0.0, 0.0, -1 if side == "p" else 1, 1)
         m1, m2, iso = self.m1, self.device("xm2" + side), self.device("xiso2" + side)
-        bleed, load = self.device("xmbl" + side), self.device("xrl" + side)
+        load = self.device("xrl" + side)
         drain_m1 = m1["net"][side][0]
         out, vcas = m2.nodes[:2]
         self.expect(m2, None, None, drain_m1, drain_m1)
         self.expect(iso, drain_m1, "vdd", "vss")
-        self.expect(bleed, out, None, "vdd", "vdd")
         self.expect(load, out)
         edge, top = m1["width"] / 2, m1["top"]
 
@@ -520,11 +520,9 @@ class Core:
         for y in [sum(line) / 2 for line in m1["lines"][side]] + [gate_y]:
             half.rect("Via2", (edge + 0.905, y - 0.095, edge + 1.095, y + 0.095))
 
-        # heights from the supply bar down: bleed, out_core line, isolbox, cascode
-        bleed_cell = self.mos(bleed, bleed.fingers()[2] // 2)
-        bleed_width, bleed_finger = unit_geometry(self.pcells, bleed_cell)[:2]
+        # heights from the supply bar down: out_core line, isolbox, cascode
         bar = self.bar_bottom = top + 3.0
-        out_y = bar - GATE_RAIL - GATE_GAP - bleed_finger - SHORT_RISE - DRAIN_BUS
+        out_y = bar - OUT_DROP
         m2_cell = self.mos(m2)
         width2, m2_finger = unit_geometry(self.pcells, m2_cell)[:2]
         m2_bus = strap(M1_MA, 2)
@@ -533,9 +531,9 @@ class Core:
         x2 = x_drain + 2.4 + 1.05 + 1.0
         xc = x2 + width2 / 2
 
-        # The cascode keeps its gate on the drain side, unlike the pair and the
-        # bleed. On the source side its rail put about 14 fF on the cascode
-        # node, against 10 fF on out_core here, and the node has less room.
+        # The cascode keeps its gate on the drain side, unlike the pair. On the
+        # source side its rail put about 14 fF on the cascode node, against
+        # 10 fF on out_core here, and the node has less room.
         row = Row([Unit(m2_cell, out, vcas, rail=CASCODE_RAIL, contacts=2)])
         draw_rows(half.sub(x2, y2), self.pcells, [row], m2_bus, "p", "Metal3")
         stack(half, (x_spine + 0.5, y2 - m2_bus / 2, x2 + 1.0, y2 + m2_bus / 2), "Metal3", "Metal4")
@@ -568,33 +566,21 @@ class Core:
         via_array(half, "Via2", (x_vcas + 0.06, self.vcas_y - 0.34, x_vcas + LINE - 0.06, self.vcas_y + 0.34))
         half.rect("Metal3", (self.vcas_x, self.vcas_y - 0.4, x_vcas + LINE, self.vcas_y + 0.4))
 
-        # bleed halves either side of the load, drain buses on the out_core line
-        xa = xc - load.um("w") / 2 - 2.0 - bleed_width
-        xb = xc + load.um("w") / 2 + 2.0
-        for x in (xa, xb):
-            frame = half.sub(x, bar + 1.0, 1, -1)
-            draw_rows(frame, self.pcells, [Row([Unit(bleed_cell, out, bleed.nodes[1])])], 2.0, "n", gate_low=True)
-            frame.rect("NWell", (-0.6, -1.4, bleed_width + 0.6, 1.0 + GATE_RAIL + GATE_GAP + bleed_finger + 0.31))
-            via_array(half, "Via2", (x + 0.1, bar + 0.1, x + bleed_width - 0.1, bar + 1.9))
-        bleed_rail = bar - GATE_GAP + 0.15
-        vbleed_y = bar + 2.6
-        half.rect("Metal2", (xa - 1.6, bleed_rail - GATE_RAIL, xb + bleed_width, bleed_rail))
-        half.rect("Metal2", (xa - 1.6, bleed_rail - GATE_RAIL, xa - 0.8, vbleed_y + LINE))
-        half.rect("Metal2", (-0.5, vbleed_y, xa - 0.8, vbleed_y + LINE))
-        half.rect("Metal2", (xa, out_y, xb + bleed_width, out_y + DRAIN_BUS))
+        # out_core line from the drain strap over the load to the feedback parts
+        x_feedback = xc + load.um("w") / 2 + 2.0
+        half.rect("Metal2", (xc - out_strap / 2, out_y, x_feedback - 2.0, out_y + DRAIN_BUS))
         low, high = self.resistor(half, load, xc - load.um("w") / 2, out_y + 1.0)
         half.label("Metal2", out, (xc - 1, out_y, xc + 1, out_y + 1.65))
         half.label("Metal2", load.nodes[1], high)
-        self.bar_end = xb + bleed_width + 1.0
+        self.bar_end = x_feedback - 1.0
         self.bar_height = max(4.0, snap(xc * sheet(span("Metal3", "TopMetal1")) / ROUTE_TARGET, 0.1))
         if side == "n":
             half.label("Metal2", vcas, (x_vcas, rail, x_vcas + LINE, rail))
-            half.label("Metal2", bleed.nodes[1], (0, vbleed_y, 0, vbleed_y + LINE))
             half.label("Metal3", "vdd", (0, bar, 0, bar + self.bar_height))
             reach = out_y + 1.0 - top2 + DRAIN_BUS
             self.report.append(("out_core (strap)", reach, out_strap, span("Metal2", "Metal3")))
             self.report.append(("supply (vdd bar)", xc, self.bar_height, span("Metal3", "TopMetal1")))
-        self.feedback(half, side, out_y, xb + bleed_width + 2.0, gate_y, x2 + width2 + 2.05)
+        self.feedback(half, side, out_y, x_feedback, gate_y, x2 + width2 + 2.05)
 
     # -------------------------------------------------------------------------
     # Feedback and range parts beside out_core, input cap under the cascode
