@@ -44,8 +44,8 @@ xm2p    outp      vcas      drainp    drainp        sg13_lv_nmos  w=4u      l=0.
 xm2n    outn      vcas      drainn    drainn        sg13_lv_nmos  w=4u      l=0.13u  m=110  as=0.76p ad=0.76p ps=4.38u pd=4.38u
 
 * isolation wells of M2, as drawn
-xiso2p  drainp    vdd       vss                     isolbox       w=17.25u  l=60.5u
-xiso2n  drainn    vdd       vss                     isolbox       w=17.25u  l=60.5u
+xiso2p  drainp    vdd       vss                     isolbox       w=7.91u   l=59.68u
+xiso2n  drainn    vdd       vss                     isolbox       w=7.91u   l=59.68u
 
 * vcas decoupling, bottom plate on vss
 xccas   vcas      vss       cap_cmim                w=52u     l=52u

@@ -54,6 +54,8 @@ DRAIN_M2     = 1.75         # drain bus clear of the gate rail below it
 SHORT_RISE   = 0.3          # drain bus right over the active, gate on the source side
 DRAIN_BUS    = 2.0
 OUT_DROP     = 6.3          # out_core line below the supply bar
+OUT_GAP      = 0.6          # cascode drain bus below the out_core line
+GATE_BAR     = (0.17, 0.52) # gate bar beyond the active
 GATE_RAIL    = 1.0
 CASCODE_RAIL = 0.5
 PAIR_RAIL    = 2.0          # holds the two gate lines of the pair apart
@@ -65,6 +67,15 @@ LINE         = 0.8          # lines without DC current
 CAP_TAB      = 2.0
 CAP_ISLAND   = 1.4
 CAP_REACH    = 3.6          # plate tab beyond the MIM edge
+
+# isolation well of the cascode, at the kit's least enclosures
+WELL_RING    = 1.05         # isolbox ring, the kit's default well width
+WELL_ACTIVE  = 0.59         # nmosi.b, active to the ring, whose nBuLay reaches 0.65 into it
+TIE_GATE     = 0.30         # pSD.j, tie's pSD to the gate
+TIE_ENCLOSE  = 0.03         # pSD.c1
+TIE_HEIGHT   = 0.30
+TIE_METAL    = 0.28         # tie strip's Metal1 below the drain strips
+RING_TIE     = 10.0         # contacts along the ring's open side, LU.d allows 12
 
 
 def snap(value, step=0.005):
@@ -287,7 +298,7 @@ def draw_unit(frame, pcells, unit, gate_low=False):
 
     # gate bar and contacts
     centres = [(s[0] + s[2]) / 2 for s in short]
-    frame.rect("GatPoly", box(min(gates[0][0], centres[0] - 0.15), max(gates[-1][2], centres[-1] + 0.15), 0.17, 0.52))
+    frame.rect("GatPoly", box(min(gates[0][0], centres[0] - 0.15), max(gates[-1][2], centres[-1] + 0.15), *GATE_BAR))
     for centre in centres[::unit.contacts]:
         frame.rect("Cont", box(centre - 0.08, centre + 0.08, 0.27, 0.43))
         frame.rect("Metal1", box(centre - 0.145, centre + 0.145, 0.19, 0.51))
@@ -520,34 +531,23 @@ class Core:
         for y in [sum(line) / 2 for line in m1["lines"][side]] + [gate_y]:
             half.rect("Via2", (edge + 0.905, y - 0.095, edge + 1.095, y + 0.095))
 
-        # heights from the supply bar down: out_core line, isolbox, cascode
+        # heights from the supply bar down: out_core line, drain bus, cascode
         bar = self.bar_bottom = top + 3.0
         out_y = bar - OUT_DROP
         m2_cell = self.mos(m2)
         width2, m2_finger = unit_geometry(self.pcells, m2_cell)[:2]
-        m2_bus = strap(M1_MA, 2)
-        top2 = out_y - 0.6 - 1.05 - 1.0
-        y2 = top2 - m2_finger - DRAIN_M2 - DRAIN_BUS - STRIP_DROP - m2_bus / 2
-        x2 = x_drain + 2.4 + 1.05 + 1.0
+        top2 = out_y - OUT_GAP
+        y2 = top2 - DRAIN_BUS - DRAIN_M2 - m2_finger
+        x2 = x_drain + 2.4 + WELL_RING + WELL_ACTIVE
         xc = x2 + width2 / 2
 
         # The cascode keeps its gate on the drain side, unlike the pair. On the
         # source side its rail put about 14 fF on the cascode node, against
         # 10 fF on out_core here, and the node has less room.
-        row = Row([Unit(m2_cell, out, vcas, rail=CASCODE_RAIL, contacts=2)])
-        draw_rows(half.sub(x2, y2), self.pcells, [row], m2_bus, "p", "Metal3")
-        stack(half, (x_spine + 0.5, y2 - m2_bus / 2, x2 + 1.0, y2 + m2_bus / 2), "Metal3", "Metal4")
-        inner = (x2 - 1.0, y2 - m2_bus / 2 - 1.0, x2 + width2 + 1.0, top2 + 1.0)
-        length, height = snap(inner[2] - inner[0] + 2.1, 0.01), snap(inner[3] - inner[1] + 2.1, 0.01)
-        if abs(length - iso.um("l")) > 0.005 or abs(height - iso.um("w")) > 0.005:
-            fail(f"{iso.name} is drawn w={height:g}u l={length:g}u, the netlist has "
-                 f"w={iso.um('w'):g}u l={iso.um('l'):g}u; set the netlist to the drawn size")
-        half.place(self.pcells.cells[self.pcells.get("isolbox", {"w": microns(height), "l": microns(length),
-                                                                   "cont_ring": "O"})], inner[0], inner[1])
-        ring_y = inner[3] + 0.4
-        via_array(half, "Via1", (inner[0] + 0.5, ring_y + 0.045, inner[0] + 3.5, ring_y + 0.235))
-        stack(half, (inner[0] + 0.5, ring_y, inner[0] + 3.5, ring_y + 1.2), "Metal2", "Metal4")
-        half.rect("Metal4", (inner[0] + 0.5, ring_y, inner[0] + 3.5, bar + 2.0))
+        cascode = half.sub(x2, y2)
+        draw_unit(cascode, self.pcells, Unit(m2_cell, out, vcas, rail=CASCODE_RAIL, contacts=2))
+        bus = self.cascode_well(cascode, iso, m2_cell, bar + 2.0 - y2)
+        stack(half, (x_spine + 0.5, y2 + bus[1], x2 + 1.0, y2 + bus[3]), "Metal3", "Metal4")
 
         # The drain bus feeds the out_core strap at its centre, so it takes a
         # layer more wherever its current passes what the layers below carry.
@@ -559,7 +559,7 @@ class Core:
                 stack(half, (xc - reach, top2 - DRAIN_BUS, xc + reach, top2), "Metal2", layer)
 
         # vcas from the rail past the spine, down to the decoupling cap
-        rail = y2 + m2_bus / 2 + STRIP_DROP + m2_finger + 0.15
+        rail = y2 + m2_finger + 0.15
         x_vcas = x_drain + 0.8
         half.rect("Metal2", (x_vcas, rail, x2 + 0.5, rail + CASCODE_RAIL))
         half.rect("Metal2", (x_vcas, self.vcas_y - 0.4, x_vcas + LINE, rail + CASCODE_RAIL))
@@ -580,7 +580,67 @@ class Core:
             reach = out_y + 1.0 - top2 + DRAIN_BUS
             self.report.append(("out_core (strap)", reach, out_strap, span("Metal2", "Metal3")))
             self.report.append(("supply (vdd bar)", xc, self.bar_height, span("Metal3", "TopMetal1")))
-        self.feedback(half, side, out_y, x_feedback, gate_y, x2 + width2 + 2.05)
+        self.feedback(half, side, out_y, x_feedback, gate_y, x2 + width2 + WELL_ACTIVE + WELL_RING)
+
+    def cascode_well(self, frame, iso, cell, strap_top):
+        """Tie, source bus and isolation well of the cascode, frame at its active's lower-left.
+
+        The well holds only the active, the gate bar and the tie. The source bus
+        lies over the tie and the ring below it, the drain bus beyond the ring
+        above. Returns the source bus.
+        """
+        width, finger, strips, _ = unit_geometry(self.pcells, cell)
+
+        # p-well tie under the fingers, the source stubs on its Metal1
+        tie = (0.3, -TIE_GATE - TIE_ENCLOSE - TIE_HEIGHT, width - 0.3, -TIE_GATE - TIE_ENCLOSE)
+        frame.rect("Activ", tie)
+        frame.rect("pSD", (tie[0] - TIE_ENCLOSE, tie[1] - TIE_ENCLOSE, tie[2] + TIE_ENCLOSE, tie[3] + TIE_ENCLOSE))
+        via_array(frame, "Cont", (tie[0] + 0.07, tie[1] + 0.07, tie[2] - 0.07, tie[3] - 0.07))
+        frame.rect("Metal1", (0.07, tie[1], width - 0.07, -TIE_METAL))
+        via_array(frame, "Via1", (tie[0], tie[1], tie[2], -TIE_METAL))
+        bus = stack(frame, (0.0, -TIE_METAL - strap(M1_MA, 2), width, -TIE_METAL), "Metal2", "Metal3")
+
+        # isolbox around the active, the gate bar and the tie, its contact
+        # ring open on the drain side
+        top = finger + max(WELL_ACTIVE, GATE_BAR[1])
+        hole = (-WELL_ACTIVE, tie[1] - WELL_ACTIVE, width + WELL_ACTIVE, top)
+        length = snap(hole[2] - hole[0] + 2 * WELL_RING, 0.01)
+        height = snap(hole[3] - hole[1] + 2 * WELL_RING, 0.01)
+        if abs(length - iso.um("l")) > 0.005 or abs(height - iso.um("w")) > 0.005:
+            fail(f"{iso.name} is drawn w={height:g}u l={length:g}u, the netlist has "
+                 f"w={iso.um('w'):g}u l={iso.um('l'):g}u; set the netlist to the drawn size")
+        if finger + DRAIN_M2 < top + WELL_RING:
+            fail(f"{iso.name}: the drain bus of the cascode lies over its ring")
+        name = self.pcells.get("isolbox", {"w": microns(height), "l": microns(length), "cont_ring": "U"})
+        frame.place(self.pcells.cells[name], hole[0], hole[1])
+
+        # ring to vdd from the top of its inner contact column, between the
+        # vcas rail and the drain bus
+        column = min(self.pcells.shapes(name, "Metal1"), key=lambda b: (b[0], -b[3]))
+        x0, x1 = hole[0] + column[0], hole[0] + column[2]
+        middle = (x0 + x1) / 2
+        pad = (middle - 0.5, finger + 0.15 + CASCODE_RAIL + 0.24, middle + 0.5, top + WELL_RING)
+        via_array(frame, "Via1", (x0, pad[1] + 0.05, x1, hole[1] + column[3]))
+        stack(frame, pad, "Metal2", "Metal5")
+        frame.rect("Metal4", (pad[0], pad[1], pad[2], strap_top))
+
+        # Contacts on the open side, between the drain strips on their way to
+        # the drain bus, hold all of it within the 6 um of LU.d. They reach
+        # vdd through via stacks and a Metal5 line, because the layers below
+        # carry the gate and the drain there.
+        row = top + hole[0] - middle
+        sources = [(strip[0] + strip[2]) / 2 for strip in strips[0::2]]
+        count = max(1, math.ceil((hole[2] - hole[0] + 2 * (hole[0] - middle)) / RING_TIE) - 1)
+        places = [min(sources, key=lambda x: abs(x - width * (index + 1) / (count + 1))) for index in range(count)]
+        for x in places:
+            frame.rect("Metal1", (x - 0.105, row - 0.225, x + 0.105, row + 0.225))
+            frame.rect("Cont", (x - 0.08, row - 0.08, x + 0.08, row + 0.08))
+            for metal in ("Metal2", "Metal3", "Metal4"):
+                frame.rect(metal, (x - 0.19, row - 0.19, x + 0.19, row + 0.19))
+            for via in ("Via1", "Via2", "Via3", "Via4"):
+                frame.rect(via, (x - 0.095, row - 0.095, x + 0.095, row + 0.095))
+        frame.rect("Metal5", (pad[0], row - 0.15, places[-1] + 0.19, row + 0.15))
+        return bus
 
     # -------------------------------------------------------------------------
     # Feedback and range parts beside out_core, input cap under the cascode
