@@ -63,6 +63,7 @@ GATE_GAP     = 1.0          # gate rail to the source bus, gate on the source si
 TIE_WIDTH    = 1.0
 TIE_PSD      = 0.18
 RING_SEGMENT = 60.0
+JOINT_GAP    = 0.05         # tie strip short of its neighbour, filled with p+ active
 LINE         = 0.8          # lines without DC current
 CAP_TAB      = 2.0
 CAP_ISLAND   = 1.4
@@ -651,13 +652,14 @@ class Core:
         self.expect(msf, None, self.rangeon, None, "vss")
         self.expect(msl, None, self.rangeon, "vss", "vss")
 
-        # Rf, Rf_lo and RL_lo on the out_core line, far ends upward
+        # Rf, RL_lo and Rf_lo on the out_core line, far ends upward; RL_lo
+        # before Rf_lo, so that its landing can rise past Rf_lo's
         start, landings = x, []
-        for device in (rf, rfl, rll):
+        for device in (rf, rll, rfl):
             landings.append(self.resistor(half, device, x, out_y + 1.0)[1])
             x += device.um("w") + 2.0
         half.rect("Metal2", (start - 2.5, out_y + 0.6, x - 2.0, out_y + 1.4))
-        feed, fbtop, loadtop = landings
+        feed, loadtop, fbtop = landings
 
         # outer columns: caps, feedback line, switches with the fbbot line, rangeon
         xo = max(well_edge, x) + 3.0
@@ -697,7 +699,14 @@ class Core:
         half.rect("Metal3", (feed_f["e"][0], feed_f["e"][1], x_feed + LINE, feed_f["e"][3]))
 
         # low-range load: Cl at the top of RL_lo, its switch and rhigh beside
+        # At 3 um above Cfa the two switches met, 8 um clears them; a short
+        # RL_lo rises to there on Metal2
         load_y = (loadtop[1] + loadtop[3]) / 2
+        lowest = fb_y + cfa.um("w") / 2 + 8.0 + cl.um("w") / 2
+        if load_y < lowest:
+            rim = (loadtop[3] - loadtop[1]) / 2
+            half.rect("Metal2", (loadtop[0], loadtop[1], loadtop[2], lowest + rim))
+            loadtop, load_y = (loadtop[0], lowest - rim, loadtop[2], lowest + rim), lowest
         sw = self.cap(half, cl, x_cap, load_y - cl.um("w") / 2, "w", "e")[1]["e"]
         half.rect("Metal2", (loadtop[0], loadtop[1], xo + 1.0, loadtop[3]))
         rail, bus_y, width = self.switch(half, msl, sw[2] + 2.4, sw)
@@ -796,6 +805,17 @@ class Core:
                 begin = start + index * step
                 strips.append((name, begin, stop if index == count - 1 else begin + step, fixed))
         for name, begin, end, fixed in strips:
+            # Each strip stops short of the one it meets, since the PCell's
+            # contacts may sit 0.07 um from its end, against 0.18 um of Cnt.b
+            # across the joint; plain p+ active fills the gap
+            cut = [JOINT_GAP if meets else 0.0 for meets in
+                   (name in ("left", "right") or begin > x0, name in ("left", "right") or end < x1)]
+            for low, high in ((begin, begin + cut[0]), (end - cut[1], end)):
+                if high > low:
+                    gap = (low, fixed, high, fixed + 1.0) if name in ("bottom", "top") else (fixed, low, fixed + 1.0, high)
+                    self.world.rect("Activ", gap)
+                    self.world.rect("pSD", (gap[0] - 0.03, gap[1] - 0.03, gap[2] + 0.03, gap[3] + 0.03))
+            begin, end = begin + cut[0], end - cut[1]
             length = snap(end - begin, 0.01)
             if name in ("bottom", "top"):
                 self.world.place(self.pcells.cells[self.tie_cell(length)], begin, fixed)
