@@ -67,12 +67,14 @@ The crossing corners are listed in the table below.
 =========
 
 The runs of 2026-12-24 were made by ``make crossings`` on the circuits of
-commit 05fb6cd, on the schematic. Every block kept working at every
-crossing: the gain after trim stayed between 10.49 and 13.69 dB, Rollett K
-stayed at 2.59 or more with abs(Delta) at 0.93 or less, both start-up
-benches settled within 0.85 us, and every operating point equalled its
-settled transient. The rows below were missed, and each stands in
-``signoff/pending``.
+commit b105a26, with the drawn core's extraction (``make extract``) in place
+of its schematic. Every block kept working at every crossing: the gain after
+trim stayed between 11.22 and 13.50 dB, flatness within 0.97 dB, the range
+step between 8.66 and 10.38 dB, both S11 at -8.27 dB or less, Rollett K at
+2.21 or more with abs(Delta) at 0.946 or less, NF at 4.43 dB or less, and
+both start-up benches settled within 0.74 us. The rows below were missed;
+headroom stands in ``signoff/pending``, where its locked corners miss too,
+and each miss is listed there.
 
 .. list-table::
    :header-rows: 1
@@ -83,25 +85,29 @@ settled transient. The rows below were missed, and each stands in
      - Figure and cause
    * - headroom
      - ff_hot_highr, ff_hot_lowr, tt_hot_low
-     - 38, 42 and 46 mV against 50 mV at codes 15, 8 and 12. The short
-       margin is M1's, while M2 keeps 0.16 to 0.22 V.
-   * - flatness
-     - ff_hot_highr
-     - 1.06 dB, the same top-of-band droop as ss_hot_rc with high
-       resistance and capacitance.
-   * - range_step
-     - ff_hot_lowr, tt_hot_low
-     - 7.54 and 7.96 dB against 8 dB. From typical, the high-range gain
-       falls by 2.1 and 2.3 dB there and the low-range gain, which the
-       feedback branch sets, by 1.0 and 1.7 dB, so the step narrows.
-   * - nf
+     - 27, 33 and 37 mV against 50 mV at codes 12, 6 and 10. The short
+       margin is M1's, while M2 keeps 68 to 180 mV. At 85 C and 1.08 V
+       out_core sits at 0.51 to 0.63 V against 0.75 V at tt, and the
+       cascode's gate and M1's drain follow it down. Not mended: M1's
+       margin at hot is the open headroom row of the locked corners as
+       well.
+   * - nf_typical
      - ff_hot_highr, ff_hot_lowr, ss_hot_high, tt_hot_low
-     - 5.13 to 5.24 dB, as at the locked hot corners (M1's gm falls with
-       the constant-gm bias at 85 C).
+     - 4.30 to 4.43 dB against the 3.5 dB of the typical row. That row
+       is judged at tt only; the 4.5 dB of the nf row holds at every
+       crossing.
 
 The rows core_gain, trim_code and trim_inside are budgeted at typical or at
-27 C and are open at the locked corners too. At ss_hot with code 15 held,
-vcas stays 0.156 V below vdd and the worse cascode margin is 49.9 mV.
+27 C and 1.2 V, and the crossings print them only because each run prints
+every row of its bench. With code 15 held at ss_hot and ss_hot_rc, vcas
+stays 151 and 202 mV below vdd, which meets the vcas reserve; the cascode
+margin there is -29 and 39 mV, which no row judges at a held code 15, since
+the slow hot corners pick codes 5 and 14.
+
+The earlier runs of these crossings, on the schematic of commit 05fb6cd,
+missed flatness at ff_hot_highr (1.06 dB), the range step at ff_hot_lowr
+and tt_hot_low (7.54 and 7.96 dB) and nf at every hot crossing (5.13 to
+5.24 dB). On the extraction of commit b105a26 those rows are met.
 
 3 Figures
 =========

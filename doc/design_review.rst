@@ -315,8 +315,10 @@ with no circuit size changed beyond what the layout needed.
      - Each isolation well puts about 0.55 pF of junction on its cascode
        node. M2 in the substrate would need about 50 mV more VGS, which the
        vcas reserve lacks.
-     - The wells stay, and the trade is recorded.
-     - none yet
+     - The wells stay, drawn to enclose only M2's active, gate and tap
+       (7.91 x 59.68 um against 17.25 x 60.5 um), and the trade is
+       recorded.
+     - ``ycas_well`` row of the gain bench's cascode-node table
    * - 28
      - serious
      - Magic writes every finger as a device (596 against 14), and the
@@ -337,15 +339,16 @@ with no circuit size changed beyond what the layout needed.
      - serious
      - The first NF budget left the follower 15% of the output noise at
        ss_hot, which gives 4.5 to 4.8 dB.
-     - Open. Every contributor is to get a line of the noise split.
-     - none yet
+     - Every contributor gets a line of the noise split.
+     - ``noise_*_pct`` figures of the noise bench
    * - 31
      - serious
      - out_core cannot be 0.55 pF with M2 at 440 um. M2's drain strips
        alone give 70 to 90 fF of Magic wiring.
-     - Wiring budgets of 90 and 180 fF. Counting out_core item by item is
-       open.
-     - wiring printed by ``make extract``
+     - Wiring budgets of 90 and 180 fF, and out_core counted branch by
+       branch at 4 GHz.
+     - wiring printed by ``make extract``, ``yout_*`` rows and
+       ``out_core_pf`` of the gain bench
    * - 32
      - serious
      - A load at m near 0.41 sits near omega^2 L C = 1/2 at 4 GHz, where its
@@ -365,5 +368,86 @@ with no circuit size changed beyond what the layout needed.
      - serious
      - With RL_lo in rsil the range step follows 1/(omega C R_lo), 8.3 to
        11.4 dB over ss_hot_rc and ff_cold by hand.
-     - Open. RL_lo is to move to rppd.
+     - RL_lo is rppd, 140 ohm.
      - range_step at the five corners
+
+5 Review on the extraction in CI
+================================
+
+The compact drawn core and its own extraction (commit 2e5fb3c) were run as
+CI runs them, and the gain bench's split, the extraction script's match and
+the time of each bench were read. Findings 35 to 38 were measured there, and
+findings 39 to 43 came from a review of the work that followed, by hand
+calculation against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 35
+     - serious
+     - About 1.8 dB was lost between M1's current and out_core at
+       ss_hot_rc, and no budget named the branch.
+     - The gain bench prints the admittance at out_core and at the cascode
+       node branch by branch, and the share of M1's current reaching
+       out_core.
+     - ``yout_*``, ``ycas_*`` and ``cascode_share_db`` of the gain bench,
+       ``tests/test_admittance.py``
+   * - 36
+     - serious
+     - The LVS stand-in compared topology only, so a missing finger or a
+       resized Rf passed.
+     - ``make extract`` compares each folded group's width, length and
+       gate count and each passive's w and l within 1%.
+     - ``tests/test_extract.py``: a finger of M1 removed, a longer Rf
+   * - 37
+     - serious
+     - CI took 116 CPU-minutes, mostly in the operating-point check of
+       every code.
+     - One supply ramp walks every state, with a settling test of its own.
+     - CI time in the README
+   * - 38
+     - minor
+     - The trim, picked for 13 dB at 27 C, did not centre the spread over
+       supply and temperature.
+     - The picker aims at 13.2 dB.
+     - gain_trimmed at the five corners
+   * - 39
+     - serious
+     - At tt the gain per milliamp was too low to reach 14 dB at code 15
+       within 32 mA.
+     - The bleed is removed, RL is 50 ohm and Rf 500 ohm. Code 15 gives
+       13.4 to 14.5 dB at 27 C, and tt draws 28 mA at its code.
+     - gain bench search at the five corners, supply_current
+   * - 40
+     - serious
+     - ss_hot and ss_cold hold one code, and no code met ss_hot's gain and
+       ss_cold's headroom.
+     - Both are judged at their one code. ss_cold now has 54 mV; the hot
+       corners still miss the 50 mV cascode margin, at 48 and 44 mV.
+     - headroom at the five corners
+   * - 41
+     - serious
+     - The gain moved 4.24 dB from ss_hot_rc to ff_cold about 27 C and
+       1.2 V.
+     - The bias's reference resistor is rsil with rppd in series (+1100
+       ppm/K), and the drift is 3.36 dB.
+     - gain_trimmed at the five corners
+   * - 42
+     - serious
+     - The source carried 29% of the output noise at ss_hot_rc.
+     - The noise split is printed at every corner. The bleed is gone and
+       the wells are smaller, so M2's share falls.
+     - ``noise_*_pct`` of the noise bench, nf
+   * - 43
+     - serious
+     - A walk that kept 3 us per code would still cost about 95
+       CPU-minutes.
+     - 1.5 us per later state, with a settling test over its last 0.1 us;
+       0.5 us left 7 mV unsettled.
+     - ``tests/test_bias.py``, CI time in the README

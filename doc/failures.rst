@@ -831,3 +831,231 @@ by 0.002 dB, at ss_hot_rc. The cascode margin misses at the two hot corners
 against 150 mV. At ss_hot_rc the share of M1's current that reaches out_core
 is -3.10 dB, and M2 carries 6.9% of the noise (8.7% at ss_hot). Both come
 from the cascode node, which is the next term.
+
+Attempt 3 works on the cascode node, whose share of M1's current was the
+largest loss (-3.10 dB at ss_hot_rc in attempt 2). The isolation well was
+17.45 and 18.30 mS of susceptance there at 4 GHz, about 0.7 pF, because
+the well enclosed M2's buses as well as its fingers. Each well now encloses
+only M2's active, gate bar and tie at the kit's least enclosures (7.91 x
+59.68 um against 17.25 x 60.5 um), and M2's source bus lies over the tie.
+Three smaller changes go with it, each on its own row. Lload goes from 2.5
+to 2.4 nH, which moves the tank's resonance up against the droop at the top
+of the band at ss_hot_rc. RL_lo goes to rppd, so that rsil's temperature
+coefficient leaves the range step. The vcas reference copy of M2 runs at
+w = 4.5 um (M2 / 98), which lifts vcas's reserve at code 15 at ss_hot from
+149 to 151 mV. The trim picker aims at 13.2 dB at 27 C and 1.2 V, so the
+held code centres the spread. The figures are from commit b105a26.
+
+.. list-table:: Attempt 3, compact isolation wells, Lload 2.4 nH, picker at 13.2 dB
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code at 27 C (gain at code 15, dB)
+     - 10 (13.88)
+     - 5 (14.47)
+     - 14 (13.36)
+     - 5 (14.47)
+     - 6 (14.25)
+   * - Gain after trim (dB)
+     - 13.25
+     - 11.39
+     - 11.06
+     - 13.48
+     - 14.42
+   * - Flatness (+/- dB)
+     - 0.39
+     - 0.47
+     - 0.98
+     - 0.79
+     - 0.99
+   * - NF (dB)
+     - 3.45
+     - 4.56
+     - 4.26
+     - 3.16
+     - 2.96
+   * - Cascode margin (mV)
+     - 51
+     - 48
+     - 44
+     - 54
+     - 54
+   * - Follower loss (dB)
+     - 2.65
+     - 2.95
+     - 3.61
+     - 2.43
+     - 1.95
+   * - Share of M1's current at out_core (dB)
+     - -1.42
+     - -1.61
+     - -2.41
+     - -0.79
+     - -0.51
+   * - Isolation well at the cascode node (mS, B)
+     - 7.14
+     - 7.52
+     - 7.52
+     - 7.09
+     - 6.80
+
+The well's susceptance fell to 7.1 to 7.5 mS, and the share at ss_hot_rc
+rose from -3.10 to -2.41 dB. Code 15 at 27 C gave 0.13 to 0.25 dB less than
+in attempt 2 although the share rose, so the codes rose (10 at tt against
+8). No run separated the well from Lload: at 2.4 nH the tank resonates
+above 4 GHz, where its impedance at 4 GHz is lower.
+Flatness is now met at every corner (0.98 dB at ss_hot_rc, 0.99 dB at
+ff_cold), NF is met at ss_hot_rc (4.26 dB) and misses at ss_hot by
+0.06 dB, and the supply current at tt is 28.0 mA at code 10. The gain after
+trim lies between 11.06 and 14.42 dB; the drift from 27 C and 1.2 V is
+-2.14 dB at ss_hot_rc and +1.22 dB at ff_cold, 3.36 dB in all. The noise
+split of the noise bench at the two hot corners is given below.
+
+.. list-table:: Attempt 3, output noise at 4 GHz at the held code (%)
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Contributor
+     - ss_hot (code 5)
+     - ss_hot_rc (code 14)
+   * - Source and bias tees
+     - 40.0
+     - 42.7
+   * - M1
+     - 17.6
+     - 16.5
+   * - M2
+     - 5.1
+     - 4.4
+   * - Follower with its sink and boost
+     - 15.7
+     - 17.5
+   * - Rf
+     - 10.4
+     - 8.8
+   * - RL and Lload
+     - 4.0
+     - 3.4
+   * - Input network
+     - 6.7
+     - 6.5
+   * - Range branches, gate feeds, bias
+     - 0.4
+     - 0.3
+
+4.5 dB at 85 C needs the source at 40.4%, so ss_hot misses by 0.4 points
+of source share. ss_hot holds code 5, the code that its process and
+resistor corner pick at 27 C and 1.2 V (ss_cold holds the same); M1 then
+runs at 6.85 mA and its
+share is the largest after the source's. The follower, at 15.7 and 17.5%,
+is the next term, and the same follower's loss misses at ss_hot_rc.
+
+Rows still missed after the three attempts, which stay in the pending list
+with these figures:
+
+- Cascode margin at the hot corners: 48 mV at ss_hot and 44 mV at
+  ss_hot_rc (49 and 47 mV in attempt 2). The margin is M1's. ss_hot_rc now
+  holds code 14 against 12, and M1 at 7.8 mA needs more VDS,sat.
+- Follower loss at ss_hot_rc: 3.61 dB (3.89 and 3.60 dB in attempts 1 and
+  2). A follower sink 30% larger, tried on attempt 3's circuits, lowered
+  the codes and with them M1's current, so NF rose; it was not kept.
+- NF at ss_hot: 4.56 dB (5.72 and 4.95 dB in attempts 1 and 2).
+- Trim code at tt: 10 against 4 to 9 (6 and 8 in attempts 1 and 2). The
+  picker's 13.2 dB and the lower gain at code 15 both raised it.
+- Target at least 1 dB inside the trim span at 27 C: 0.68 dB at tt and
+  0.16 dB at ss_hot_rc. Code 15 gives 13.88 dB at tt and 13.36 dB at the ss
+  process with wcs resistors, against the 14.0 dB that the gain reserve
+  asks, and 14.2 dB that the 1 dB with the 13.2 dB target needs.
+
+Two side tries on attempt 3's circuits were run on scratch copies and not
+kept. M1 and M2 10% wider raised the cascode margin to 59 to 66 mV but put
+flatness at ss_hot_rc at 1.31 dB. Lload at 2.6 nH left flatness at
+ss_hot_rc at 1.06 dB.
+
+8.3 The shunt-peaked load against the tank
+------------------------------------------
+
+The specification names a shunt-peaked load, m = L / (R^2 C) between 0.30
+and 0.55 at tt. Two tries at m near 0.41 are recorded in section 5.2. The
+third was designed from the budget of section 8.1: out_core near 0.5 pF,
+the bleed doubled to half of M1's current to hold the DC drop, RL of
+86 ohm in rsil (w = 4 um, l = 49 um), Lload 1.2 nH, Rf 500 ohm and the reference
+resistor of rsil and rppd, on the circuits of commit 123fc50. It ran at
+m = 0.32 at tt (0.30 to 0.60 at the other corners), and its noise was
+counted with the bleed's. Its figures are from scratch runs of the same
+benches on its own extraction; the tank's are attempt 3's.
+
+.. list-table:: Tank (attempt 3) against the shunt-peaked load, extraction
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Figure, tank / peaked
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code at 27 C
+     - 10 / 15
+     - 5 / 15
+     - 14 / 15
+     - 5 / 15
+     - 6 / 15
+   * - Gain after trim (dB)
+     - 13.25 / 10.85
+     - 11.39 / 8.21
+     - 11.06 / not settled
+     - 13.48 / 11.21
+     - 14.42 / 11.41
+   * - Flatness (+/- dB)
+     - 0.39 / 1.13
+     - 0.47 / 1.58
+     - 0.98 / 1.99
+     - 0.79 / 0.69
+     - 0.99 / 0.44
+   * - NF (dB)
+     - 3.45 / 4.04
+     - 4.56 / 5.19
+     - 4.26 / 5.18
+     - 3.16 / 3.42
+     - 2.96 / 3.39
+   * - S11, high range (dB)
+     - -9.09 / -8.08
+     - -9.59 / -9.08
+     - -8.60 / -6.80
+     - -9.57 / -9.69
+     - -8.35 / -8.17
+   * - S11, low range (dB)
+     - -8.51 / -9.15
+     - -9.37 / -9.31
+     - -9.55 / -11.35
+     - -8.26 / -7.96
+     - -7.97 / -7.72
+   * - Rollett K, high range
+     - 2.34 / 2.84
+     - 3.59 / 3.64
+     - 2.60 / 3.39
+     - 3.44 / 3.34
+     - 2.15 / 2.65
+   * - Range step (dB)
+     - 9.76 / 8.03
+     - 9.68 / 7.23
+     - 9.29 / 7.45
+     - 10.41 / 8.65
+     - 9.46 / 7.53
+
+The supply current at tt was 28.0 mA with the tank and 32.4 mA with the
+peaked load, which picks code 15 at every corner. At ss_hot_rc the peaked
+load's gain bench did not settle its held state; its range bench read
+8.74 dB in the high range there. Its cascode margin at ss_hot was -60 mV.
+The peaked load misses the gain after trim at ss_hot, flatness at three
+corners, NF at both hot corners, the range step at three and the supply
+current, where the tank misses none of these but NF at ss_hot. The tank
+stays, and the shunt-peaked load stays in the pending list with these
+three attempts.
