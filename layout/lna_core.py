@@ -814,7 +814,7 @@ class Core:
                 if high > low:
                     gap = (low, fixed, high, fixed + 1.0) if name in ("bottom", "top") else (fixed, low, fixed + 1.0, high)
                     self.world.rect("Activ", gap)
-                    self.world.rect("pSD", (gap[0] - 0.03, gap[1] - 0.03, gap[2] + 0.03, gap[3] + 0.03))
+                    self.world.rect("pSD", (gap[0] - TIE_ENCLOSE, gap[1] - TIE_ENCLOSE, gap[2] + TIE_ENCLOSE, gap[3] + TIE_ENCLOSE))
             begin, end = begin + cut[0], end - cut[1]
             length = snap(end - begin, 0.01)
             if name in ("bottom", "top"):
