@@ -378,7 +378,9 @@ The compact drawn core and its own extraction (commit 2e5fb3c) were run as
 CI runs them, and the gain bench's split, the extraction script's match and
 the time of each bench were read. Findings 35 to 38 were measured there, and
 findings 39 to 43 came from a review of the work that followed, by hand
-calculation against the budgets.
+calculation against the budgets. The figures in the fixes of findings 39 to
+42 are from ``signoff sim`` runs of commit b105a26 on the extraction at the
+five corners (design failure notes, section 8.2).
 
 .. list-table::
    :header-rows: 1

@@ -1059,3 +1059,33 @@ corners, NF at both hot corners, the range step at three and the supply
 current, where the tank misses none of these but NF at ss_hot. The tank
 stays, and the shunt-peaked load stays in the pending list with these
 three attempts.
+
+8.4 Layout
+----------
+
+Two layout failures were met while drawing attempt 3, on builds of the
+layout: the second by the drc item of ``signoff run signoff/lna_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With RL_lo in rppd, its landing's line shorted Rf_lo's
+     - RL_lo in rppd is 2 um long, far shorter than in rsil, so its
+       landing sat below Rf_lo's, and the Metal2 line from Rf_lo's landing
+       out to Cfa crossed it. Raised to 3 um above Cfa, Cl's switch met
+       Cfa's switch.
+     - RL_lo is drawn before Rf_lo and its landing rises on Metal2 to 8 um
+       above Cfa, which clears the switches.
+   * - Cnt.b, 12 errors at the top corners of the tie ring (0.17 against
+       0.18 um)
+     - The ring's strips abut, and the ptap1 PCell centres its contacts, so
+       a strip's end contact can sit 0.07 to 0.09 um from its end. The
+       taller core moved a side strip's length to where its last contact
+       row met the top strip's first.
+     - Each strip stops 0.05 um short of the strip it meets, and plain p+
+       active with its pSD fills the gap, so contacts across a joint are at
+       least 0.19 um apart at any strip length.
