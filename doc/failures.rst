@@ -1075,9 +1075,9 @@ layout: the second by the drc item of ``signoff run signoff/lna_core.toml``.
      - Fix
    * - With RL_lo in rppd, its landing's line shorted Rf_lo's
      - RL_lo in rppd is 2 um long, far shorter than in rsil, so its
-       landing sat below Rf_lo's, and the Metal2 line from Rf_lo's landing
-       out to Cfa crossed it. Raised to 3 um above Cfa, Cl's switch met
-       Cfa's switch.
+       landing, where Cl and its switch are placed, sat low beside Rf_lo's
+       and Cfa, and the drawn layout shorted the nets of the two landings.
+       Raised to 3 um above Cfa, Cl's switch met Cfa's switch.
      - RL_lo is drawn before Rf_lo and its landing rises on Metal2 to 8 um
        above Cfa, which clears the switches.
    * - Cnt.b, 12 errors at the top corners of the tie ring (0.17 against

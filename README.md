@@ -104,7 +104,7 @@ The tests, which CI runs (pytest on the measurement code and the extraction scri
 
 Every small-signal figure is taken at an operating point that its bench compares with the state reached from a ramped supply (within 5 mV and 1%). After one 1 us ramp the bench walks every state that it reads, 3 us on the first and 1.5 us on each later one, and samples each state's last 0.1 us, over which it must drift by less than 0.5 mV and 0.1%.
 
-`.ci/run` on a clean clone of commit 731b74f, alone on this 8-core machine with signoff's default cores and an empty HOME, took 11 min 16 s of wall time and 50.5 min of CPU time (49 min 25 s user, 1 min 4 s system), 0.5 min over the 50 CPU-minutes that keep a 2-core machine within 30 minutes. The spec item of signoff/tickpulse.toml took 318 s and its faults 215 s. It ended SIGNOFF OPEN on both configurations, and its figures are those of section 3. A second clean-clone run, of commit 3f2e6e8, which changed only documents and one row's description, took 11 min 1 s and 50.5 min of CPU time (49 min 29 s user, 1 min 1 s system) and gave the same datasheet table figure for figure. No bench gained a transient since commit a9186fd (the admittance tables and the noise split add AC and noise analyses only, and no operating point needed the gmin retry), so the run holds the same 214 transients: 148 settled-state walks with 2410 us of simulated time in all (78 searches of 16 codes over 26.52 us each, 40 walks of two states over 5.52 us and 30 of one state over 4.02 us), 5 pulse-train runs of 2.05 us, one 3 us supply-current run, 30 level runs of 15.5 ns for the model and 30 start-up runs (15 over 5 us and 15 over 104 us). A clean-clone run of commit a9186fd took 7 min 59 s and 33.0 CPU-minutes on the machine of an earlier session. The gain, noise, model, tran, startup and startup_loaded benches of commit a9186fd and of commit 731b74f, run side by side on this machine at tt, took 19.2 and 19.9 s, 19.3 and 17.1 s, 65.5 and 58.3 s, 46.6 and 43.9 s, 32.4 and 30.1 s, and 73.2 and 62.2 s of CPU time, so the rise from 33.0 CPU-minutes does not come from the benches; the earlier machine is not at hand to time them there, and the CI run of commit a9186fd was not repeated here.
+`.ci/run` on a clean clone of commit 731b74f, alone on this 8-core machine with signoff's default cores and an empty HOME, took 11 min 16 s of wall time and 50.5 min of CPU time (49 min 25 s user, 1 min 4 s system), 0.5 min over the 50 CPU-minutes that keep a 2-core machine within 30 minutes. The spec item of signoff/tickpulse.toml took 318 s and its faults 215 s. It ended SIGNOFF OPEN on both configurations, and its figures are those of section 3. A second clean-clone run, of commit 3f2e6e8, which changed only documents and one row's description, took 11 min 1 s and 50.5 min of CPU time (49 min 29 s user, 1 min 1 s system) and gave the same datasheet table figure for figure. A third, of commit 374856f (a layout constant named, with the drawn GDS unchanged, and documents), took 10 min 21 s and 46.8 min of CPU time (45 min 52 s user, 58 s system), again with the same figures, so the CPU time of one run on this machine varies by about 4 minutes. No bench gained a transient since commit a9186fd (the admittance tables and the noise split add AC and noise analyses only, and no operating point needed the gmin retry), so the run holds the same 214 transients: 148 settled-state walks with 2410 us of simulated time in all (78 searches of 16 codes over 26.52 us each, 40 walks of two states over 5.52 us and 30 of one state over 4.02 us), 5 pulse-train runs of 2.05 us, one 3 us supply-current run, 30 level runs of 15.5 ns for the model and 30 start-up runs (15 over 5 us and 15 over 104 us). A clean-clone run of commit a9186fd took 7 min 59 s and 33.0 CPU-minutes on the machine of an earlier session. The gain, noise, model, tran, startup and startup_loaded benches of commit a9186fd and of commit 731b74f, run side by side on this machine at tt, took 19.2 and 19.9 s, 19.3 and 17.1 s, 65.5 and 58.3 s, 46.6 and 43.9 s, 32.4 and 30.1 s, and 73.2 and 62.2 s of CPU time, so the rise from 33.0 CPU-minutes does not come from the benches; the earlier machine is not at hand to time them there, and the CI run of commit a9186fd was not repeated here.
 
 Other targets are `make gmid` (the gm/ID table), `make corners` (every bench at typical), `make plots` (the datasheet curves, which are generated files), `make datasheet-table` (the datasheet's electrical table from the last full sign-off run), `make layout` (the drawn core into build/layout/), `make extract` (its extraction, below), `make picture` (its picture in doc/) and `make crossings` (every bench at the corners beyond the lock, outside CI, and the crossings table). `make power-sweep` drives the whole amplifier on transistors with a 4 GHz tone at each input power in both ranges at typical and records the points and P1dB in `doc/power_sweep.csv`, and `make touchstone` writes the mixed-mode S-parameters of both ranges at typical as Touchstone 2.0 files into build/touchstone/. `make tran-wave` writes the pulse-train waveform of the tran bench (build/tran_wave/spec/tran_wave/CORNER/tran_wave.csv, at typical unless WAVE_CORNER names another corner), which CI never writes. All three run from `records/tickpulse.toml`, outside CI. `make extract` writes the project's own extraction of the drawn core, build/layout/lna_core.extracted.spice, which both configurations name as the core's `extracted` netlist because signoff's pex cannot extract the isolbox. It runs `signoff extract` (Magic, with a netgen match that must report "Circuits match uniquely") on a generated copy of the schematic without its isolbox lines, folds identical parallel fingers into instances with m, keeps Magic's capacitors as written, reads each isolation well's drawn size and nets from Magic's extraction of the same GDS and adds its isolbox line, compares each resistor's body net and every device's size with the schematic, and prints the wiring on the core's outputs, cascode nodes and gates. After folding, each group of parallel transistors on the same nets must agree with the schematic in total width and length within 1% and in gate count exactly, and each resistor and capacitor in w, l and count within 1%; dummy fingers, with every terminal on one net, are left out as in the match. It fails on a missing, extra, floating or resized well, a ring on another net, a device of another size, a device on one side only or a netlist it cannot read.
 
