@@ -29,10 +29,12 @@ NOISE_BAND_HZ = (2.5e9, 5.5e9)
 NOISE_POINTS = 13
 
 # Noise split at 4 GHz
-NOISE_GROUPS = ("source", "m1", "m2", "follower", "rf", "load", "range", "input",
+FOLLOWER_GROUPS = ("follower_device", "follower_stopper", "follower_rebias", "follower_sink",
+                   "follower_boost")
+NOISE_GROUPS = ("source", "m1", "m2", *FOLLOWER_GROUPS, "rf", "load", "range", "input",
                 "gate_feed", "bias", "wells", "other")
 CORE_MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rhigh": 3, "rsil": 3, "rppd": 3,
-               "cap_cmim":     2, "isolbox":      3}
+               "cap_cmim":     2, "isolbox":      3, "cparasitic": 2}
 # Core devices by model and nets, because extraction renumbers them. MOS
 # nets are (drain, gate, source); two nets are the ends, either way round.
 CORE_NOISE = (("m1",        "sg13_lv_nmos", ("drain[pn]", "gate[pn]", "vss")),
@@ -56,14 +58,25 @@ CORE_NOISE = (("m1",        "sg13_lv_nmos", ("drain[pn]", "gate[pn]", "vss")),
               # dummies, and Magic's ties on floating nets
               ("other",     "sg13_lv_nmos", ("vss", "vss", "vss", "vss")),
               ("other",     "r",            ("net_.*", "0")))
+# Follower devices likewise. The boost's DC feed goes with the boost, and
+# the isolation well with the follower device whose source it carries.
+FOLLOWER_NOISE = (("follower_device",  "sg13_lv_nmos", ("vdd", "gate_[pn]", "out[pn]")),
+                  ("follower_device",  "isolbox",      ("out[pn]", "vdd", "vss")),
+                  ("follower_stopper", "rppd",         ("gate_ac_[pn]", "gate_[pn]")),
+                  ("follower_rebias",  "rppd",         ("vdd", "gate_ac_[pn]")),
+                  ("follower_sink",    "sg13_lv_nmos", ("out[pn]", "vsfn", "vss")),
+                  ("follower_boost",   "sg13_lv_nmos", ("out[pn]", "gate_x_[pn]", "vss")),
+                  ("follower_boost",   "rhigh",        ("vsfn", "gate_x_[pn]")),
+                  ("follower_device",  "cap_cmim",     (".*", ".*")),
+                  ("follower_device",  "cparasitic",   (".*", ".*")))
 TOP_NOISE = (("source",   r"^rsrc[pn]_|^\w\.xtee[pn]\."),
-             ("follower", r"^\w\.xlna\.xfollow\."),
              ("load",     r"^\w\.xlna\.xload\."),
              ("input",    r"^\w\.xlna\.xinput\."),
              ("bias",     r"^\w\.xlna\.x(bias|supply)\."),
              # pin drivers and board supply of the testbench
              ("other",    r"^(rtrim[0-3]|rrange)_|^\w\.xboard\."))
 SOURCE_RESISTORS = r"^rsrc[pn]_"
+FOLLOWER = ("lna_follower", "xfollow")
 SOURCE_AGREEMENT = 1e-3    # relative
 
 # Input power sweep on the whole LNA, 16 cycles read after 4 ns
@@ -111,13 +124,24 @@ SETTLED_NODES = ("v(xlna.core_p)", "v(xlna.core_n)", "v(xlna.xcore.drainp)",
 # between each of these nodes and every instance on it.
 CORE_NODES = ("outp", "outn", "drainp", "drainn")
 TOP_NODES = ("core_p", "core_n")
-# the core's outp and outn are the top's core_p and core_n
+FOLLOWER_NODES = ("outp", "outn", "gate_p", "gate_n")
+FOLLOWER_TOP_NODES = ("out_p", "out_n")
+# the core's outp and outn are the top's core_p and core_n, and the
+# follower's outp and outn the top's out_p and out_n
 OUT_NODES = {"p": ("outp", "core_p"), "n": ("outn", "core_n")}
+FOLLOWER_OUT_NODES = {"p": ("follower:outp", "out_p"), "n": ("follower:outn", "out_n")}
 # a whole core's probe at the top checks the top's rows, and is no row itself
 CORE_ROW = "core"
 # printing order of the rows
 OUT_BRANCHES = ("load", "m2", "rf", "range_load", "range_feedback", "follower", "wiring")
 CASCODE_BRANCHES = ("m1", "m2", "well", "wiring")
+FOLLOWER_OUT_BRANCHES = ("device", "sink", "boost", "boost_feed", "well", "wiring", "mixer")
+FOLLOWER_GATE_BRANCHES = ("stopper", "device", "wiring")
+FOLLOWER_ROW = "follower"
+# The bench's mixer port (200 ohm differential, 150 fF a side) is a row of
+# its own, so that the probed rows must sum to it.
+MIXER_OHM = 200
+MIXER_F = 150e-15
 # the decomposition must give the core gain back within this
 CORE_CHECK_DB = 0.05
 
@@ -224,6 +248,36 @@ def cascode_branch(side):
     return classify
 
 
+def follower_branch(side):
+    """Branch of an instance on the follower's output or gate."""
+    out, gate = f"out{side}", f"gate_{side}"
+
+    def classify(device):
+        pins = _pins(device)
+        if device.model in ("cparasitic", "c"):
+            return "wiring"
+        if device.model == "isolbox" and device.nodes[0].lower() == out:
+            return "well"
+        if device.model == "cap_cmim":
+            return "boost_feed"
+        if device.model == "rppd" and gate in pins.values():
+            return "stopper"
+        if device.model == "sg13_lv_nmos":
+            if pins["d"] == "vdd" and pins["s"] == out:
+                return "device"
+            if pins["d"] == out and pins["g"] == "vsfn":
+                return "sink"
+            if pins["d"] == out and pins["g"].startswith("gate_x_"):
+                return "boost"
+        return None
+    return classify
+
+
+def follower_top_branch(device):
+    """Branch of an instance of lna_top on an LNA output."""
+    return {"lna_output": "wiring", "lna_follower": FOLLOWER_ROW}.get(device.model)
+
+
 def top_branch(device):
     """Branch of an instance of lna_top on a core output."""
     return {"lna_load": "wiring", "lna_follower": "follower", "lna_core": CORE_ROW}.get(device.model)
@@ -242,18 +296,25 @@ class Probes:
             classify = out_core_branch(side) if node.startswith("out") else cascode_branch(side)
             cells, labels = admittance.probe(cells, "lna_core", node, classify)
             self.labels[node] = {f"xlna.xcore.{source}": label for source, label in labels.items()}
+        for node in FOLLOWER_NODES:
+            cells, labels = admittance.probe(cells, "lna_follower", node, follower_branch(node[-1]))
+            self.labels[f"follower:{node}"] = {f"xlna.xfollow.{source}": label for source, label in labels.items()}
         top_path = ROOT / "cells" / "lna_top.spice"
         top = top_path.read_text()
         for node in TOP_NODES:
             top, labels = admittance.probe(top, "lna_top", node, top_branch)
             self.labels[node] = {f"xlna.{source}": label for source, label in labels.items()}
+        for node in FOLLOWER_TOP_NODES:
+            top, labels = admittance.probe(top, "lna_top", node, follower_top_branch)
+            self.labels[node] = {f"xlna.{source}": label for source, label in labels.items()}
 
         self.cells = env["dir"] / "cells_probed.spice"
         self.cells.write_text(f"{generated} {env['netlist']} with zero-volt sources on "
-                              f"lna_core's {', '.join(CORE_NODES)}.\n" + cells)
+                              f"lna_core's {', '.join(CORE_NODES)} and lna_follower's "
+                              f"{', '.join(FOLLOWER_NODES)}.\n" + cells)
         self.top = env["dir"] / "lna_top_probed.spice"
         self.top.write_text(f"{generated} {top_path.relative_to(ROOT)} with zero-volt sources on "
-                            f"lna_top's {', '.join(TOP_NODES)}.\n" + top)
+                            f"lna_top's {', '.join(TOP_NODES + FOLLOWER_TOP_NODES)}.\n" + top)
 
     def sources(self):
         return [source for labels in self.labels.values() for source in labels]
@@ -478,14 +539,15 @@ class Bench:
         self.run("reset")
         self.conditions(self.env["temp"], self.env["vdd"], code, low_range)
 
-    def device(self, model, parameter, **nets):
-        """A parameter of the core transistors on these nets, summed over
+    def device(self, model, parameter, cell=("lna_core", "xcore"), **nets):
+        """A parameter of a block's transistors on these nets, summed over
         the instances that extraction may split them into."""
         if self.netlist_text is None:
             self.netlist_text = self.env["netlist"].read_text()
-        names = netlist.transistors(self.netlist_text, "lna_core", model, **nets)
+        name, path = cell
+        names = netlist.transistors(self.netlist_text, name, model, **nets)
         inner = "nsg13_lv_nmos" if "nmos" in model else "nsg13_lv_pmos"
-        values = [self.level(f"@n.xlna.xcore.{name}.{inner}[{parameter}]") for name in names]
+        values = [self.level(f"@n.xlna.{path}.{each}.{inner}[{parameter}]") for each in names]
         if parameter in ("ids", "gm"):
             return sum(values)
         return min(values) if parameter == "vds" else max(values)
@@ -520,18 +582,19 @@ class Bench:
                    for name in self.session.vectors(plots[0])}
         return noise.generators(vectors)
 
-    def core_noise_rules(self):
-        """Rules that place the core's generators by instance name."""
+    def block_noise_rules(self, cell, path, table):
+        """Rules that place a block's generators by instance name, from its
+        devices' models and nets, because extraction renumbers them."""
         if self.netlist_text is None:
             self.netlist_text = self.env["netlist"].read_text()
         # plain capacitors make no noise
-        devices = [device for device in netlist.elements(self.netlist_text, "lna_core", CORE_MODELS)
+        devices = [device for device in netlist.elements(self.netlist_text, cell, CORE_MODELS)
                    if device.model != "c"]
-        groups = noise.place(devices, CORE_NOISE)
+        groups = noise.place(devices, table)
         rules = []
         for group in dict.fromkeys(groups.values()):
             names = "|".join(re.escape(name) for name, each in groups.items() if each == group)
-            rules.append((group, rf"^\w\.xlna\.xcore\.(?:{names})[._]"))
+            rules.append((group, rf"^\w\.xlna\.{path}\.(?:{names})[._]"))
         return rules
 
     def network(self, start_hz, stop_hz, points, sweep="lin"):
@@ -594,17 +657,28 @@ class Bench:
             drop = self.level(f"v(xlna.load_{side})") - self.level(f"v(xlna.core_{side})")
             gm_rl.append(self.device("sg13_lv_nmos", "gm", **m1) * drop / load)
         m1_margin, m2_margin = min(margins["m1"]), min(margins["m2"])
+        sink_margin = min(self.device("sg13_lv_nmos", "vds", FOLLOWER, **nets)
+                          - self.device("sg13_lv_nmos", "vdss", FOLLOWER, **nets)
+                          for nets in ({"d": "outp", "g": "vsfn"}, {"d": "outn", "g": "vsfn"}))
         core = min(self.level("v(xlna.core_p)"), self.level("v(xlna.core_n)"))
         follower = (self.level("v(out_p)") + self.level("v(out_n)")) / 2
         print(f"m1_margin_v = {m1_margin:.4f}")
         print(f"m2_margin_v = {m2_margin:.4f}")
         print(f"headroom_v = {min(m1_margin, m2_margin):.4f}")
+        print(f"sink_margin_v = {sink_margin:.4f}")
+        # the follower's gm against the sink's and the boost's, whose noise
+        # reaches the output as the follower's own does
+        for name, nets in (("follower", {"d": "vdd", "s": "outp"}), ("sink", {"d": "outp", "g": "vsfn"}),
+                           ("boost", {"d": "outp", "g": "gate_x_p"})):
+            print(f"{name}_gm_ms = {self.device('sg13_lv_nmos', 'gm', FOLLOWER, **nets) * 1e3:.4f}")
+            print(f"{name}_ma = {self.device('sg13_lv_nmos', 'ids', FOLLOWER, **nets) * 1e3:.4f}")
         print(f"gm_rl = {min(gm_rl):.4f}")
         print(f"m1_ma = {self.device('sg13_lv_nmos', 'ids', d='drainp', g='gatep') * 1e3:.4f}")
         print(f"core_dc_v = {core:.4f}")
         print(f"vcas_v = {self.level('v(xlna.vcas)'):.4f}")
         print(f"vcas_below_vdd_v = {self.level('v(vdd)') - self.level('v(xlna.vcas)'):.4f}")
         print(f"follower_cm_v = {follower:.4f}")
+        print(f"vsfn_v = {self.level('v(xlna.vsfn)'):.4f}")
 
     def split_db(self, prefix=""):
         """Input match, core and follower shares of the last ac run's gain."""
@@ -617,12 +691,45 @@ class Bench:
         print(f"{prefix}match_db = {20 * np.log10(gate[0] / 0.5):.4f}")
         print(f"{prefix}core_gain_db = {core_gain:.4f}")
         print(f"{prefix}follower_loss_db = {-20 * np.log10(out[0] / core[0]):.4f}")
+        # the loss split at the follower's gate: coupling divider, then the stage
+        follower_gate = differential("xlna.xfollow.gate_p", "xlna.xfollow.gate_n")
+        print(f"{prefix}follower_coupling_db = {-20 * np.log10(follower_gate[0] / core[0]):.4f}")
+        print(f"{prefix}follower_stage_db = {-20 * np.log10(out[0] / follower_gate[0]):.4f}")
         return core_gain
 
     def branch_rows(self, currents, voltages, nodes_p, nodes_n, skip=()):
         labels = [{source: label for node in nodes for source, label in self.probes.labels[node].items()
                    if label not in skip} for nodes in (nodes_p, nodes_n)]
         return admittance.differential(currents, *labels, *voltages)
+
+    def follower_branches(self, currents, node, omega):
+        """Admittance of each branch at the follower's output and gate, the
+        mixer port among the output's rows, and the stage built back from
+        them."""
+        mixer = {"mixer_p": (node["out_p"] - node["out_n"]) / MIXER_OHM + 1j * omega * MIXER_F * node["out_p"],
+                 "mixer_n": (node["out_n"] - node["out_p"]) / MIXER_OHM + 1j * omega * MIXER_F * node["out_n"]}
+        labels = [{source: label for name in FOLLOWER_OUT_NODES[side]
+                   for source, label in self.probes.labels[name].items() if label != FOLLOWER_ROW}
+                  for side in ("p", "n")]
+        labels[0]["mixer_p"], labels[1]["mixer_n"] = "mixer", "mixer"
+        out, out_kcl = admittance.differential({**currents, **mixer}, *labels, node["out_p"], node["out_n"])
+        gate, gate_kcl = self.branch_rows(currents, (node["gate_p"], node["gate_n"]),
+                                          ["follower:gate_p"], ["follower:gate_n"])
+        for prefix, rows, order in (("yfol", out, FOLLOWER_OUT_BRANCHES), ("yfgate", gate, FOLLOWER_GATE_BRANCHES)):
+            for label in sorted(rows, key=lambda label: (order + (label,)).index(label)):
+                print(f"{prefix}_{label}_g_ms = {rows[label].g_ms:.4f}")
+                print(f"{prefix}_{label}_b_ms = {rows[label].b_ms:.4f}")
+        print(f"yfol_kcl = {out_kcl:.3g}")
+        print(f"yfgate_kcl = {gate_kcl:.3g}")
+
+        # The device's row holds its gm times the gate-source voltage, so the
+        # stage's gain is that current over the other rows' admittance.
+        loads = sum(row.siemens for label, row in out.items() if label != "device")
+        print(f"yfol_load_g_ms = {loads.real * 1e3:.4f}")
+        print(f"yfol_load_b_ms = {loads.imag * 1e3:.4f}")
+        device = out["device"].siemens * (node["out_p"] - node["out_n"])
+        transconductance = device / (node["gate_p"] - node["gate_n"] - node["out_p"] + node["out_n"])
+        print(f"follower_gm_4g_ms = {abs(transconductance) * 1e3:.4f}")
 
     def branches(self, code, core_gain_db):
         """Admittance of each branch at out_core and at the cascode node at
@@ -638,6 +745,9 @@ class Bench:
         voltage = {name: self.session.vector(f"v({node})")[0] for name, node in (
             ("out_p", "xlna.core_p"), ("out_n", "xlna.core_n"), ("cas_p", "xlna.xcore.drainp"),
             ("cas_n", "xlna.xcore.drainn"), ("gate_p", "xlna.xcore.gatep"), ("gate_n", "xlna.xcore.gaten"))}
+        follower_v = {name: self.session.vector(f"v({path})")[0] for name, path in (
+            ("out_p", "out_p"), ("out_n", "out_n"), ("gate_p", "xlna.xfollow.gate_p"),
+            ("gate_n", "xlna.xfollow.gate_n"))}
         gm_op = self.device("sg13_lv_nmos", "gm", d="drainp", g="gatep")
         # the op under this run is the checked one
         key = (self.env["temp"], self.env["vdd"], code, False)
@@ -657,6 +767,8 @@ class Bench:
                 print(f"{prefix}_{label}_b_ms = {row.b_ms:.4f}")
         print(f"yout_kcl = {out_kcl:.3g}")
         print(f"ycas_kcl = {cascode_kcl:.3g}")
+
+        self.follower_branches(currents, follower_v, omega)
 
         y_out = {label: row.siemens for label, row in out.items()}
         m2_current = y_out["m2"] * (voltage["out_p"] - voltage["out_n"])
@@ -770,7 +882,9 @@ def bench_noise():
     if not noise.agrees(point ** 2, total[centre]):
         raise SimulationError(f"4 GHz noise point ({point:.6g} V/sqrt(Hz)) off the sweep's "
                               f"{np.sqrt(total[centre]):.6g}")
-    shares = noise.split(parts, bench.core_noise_rules() + list(TOP_NOISE), point)
+    rules = (bench.block_noise_rules("lna_core", "xcore", CORE_NOISE)
+             + bench.block_noise_rules("lna_follower", "xfollow", FOLLOWER_NOISE) + list(TOP_NOISE))
+    shares = noise.split(parts, rules, point)
     if set(shares) != set(NOISE_GROUPS):
         raise SimulationError(f"noise groups {sorted(shares)} are not {sorted(NOISE_GROUPS)}")
 
@@ -783,6 +897,7 @@ def bench_noise():
                               f"{source[centre] / total[centre]:.4%} from the ac transfer")
     for group in NOISE_GROUPS:
         print(f"noise_{group}_pct = {100 * shares[group]:.4f}")
+    print(f"noise_follower_pct = {100 * sum(shares[group] for group in FOLLOWER_GROUPS):.4f}")
 
 
 def bench_s11():
