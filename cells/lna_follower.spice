@@ -44,6 +44,11 @@ xrsp   gate_ac_p  gate_p     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its n
 xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=2u    l=0.13u  m=56   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
 xisop  outp  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
 
+* wire loads, estimated per finger from the drawn core
+xwgp   gate_p     vss        cparasitic  c=45f           ; 0.8 fF x 56 gate fingers, as on M1's gates
+xwop   outp       vss        cparasitic  c=125f          ; 0.70 fF x 178 fingers of follower, sink and boost, as on M2's drains
+xwxp   gate_x_p   vss        cparasitic  c=29f           ; 0.8 fF x 36 boost gate fingers
+
 * sink and boost
 xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=86   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 43 copies of the vsfn diode, 4.1 mA
 xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 18 copies, 1.7 mA, gate on the opposite output
@@ -64,6 +69,11 @@ xrsn   gate_ac_n  gate_n     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its n
 * follower
 xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=2u    l=0.13u  m=56   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
 xison  outn  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
+
+* wire loads, estimated per finger from the drawn core
+xwgn   gate_n     vss        cparasitic  c=45f           ; 0.8 fF x 56 gate fingers, as on M1's gates
+xwon   outn       vss        cparasitic  c=125f          ; 0.70 fF x 178 fingers of follower, sink and boost, as on M2's drains
+xwxn   gate_x_n   vss        cparasitic  c=29f           ; 0.8 fF x 36 boost gate fingers
 
 * sink and boost
 xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=86   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 43 copies of the vsfn diode, 4.1 mA
