@@ -96,8 +96,8 @@ xm1r       replica_mid     vbias           vss             vss             sg13_
 * ----------------------------------------------------------------------------
 
 * follower sink reference
-xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=24   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 4.8 units, 94 uA at tt
-xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=2u     l=0.13u  m=2    as=0.38p ad=0.38p ps=2.38u pd=2.38u  $ VDS,sat 0.2 V, 2 um fingers copied 61 times per side, matches like 10 um at gm/ID 15
+xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=48   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 9.6 units, 188 uA at tt
+xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=1   as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ one 4 um finger at 47 uA/um, copied 31 times per side
 
 * cascode reference
 * vcas tracks VGS2 + VDS1. The trimmed legs are copied at a seventh in single

@@ -15,71 +15,73 @@
 * kept as an isolbox on the output.
 *
 * Part of each sink (the boost) is driven from the opposite output through a
-* small coupling cap. It adds about -16 mS (tt) to the differential output
-* conductance and cancels the port's 10 mS and the device gds, which is worth
-* 2.1 dB. In common mode the same devices add positive conductance. The
-* follower gm (42 mS at tt, 29 mS at ss_hot_rc) keeps the differential output
-* conductance positive at every corner.
+* small coupling cap. It adds negative conductance to the differential
+* output and cancels most of the port's 10 mS and the devices' gds. In common
+* mode the same devices add positive conductance. The follower gm (42 mS at
+* tt, 33 mS at ss_hot_rc) keeps the differential output conductance positive
+* at every corner.
 *
 * With the boost on, the follower into its capacitive load shows a negative
 * input resistance from 1 to 5 GHz. The re-bias resistor is kept near 1 kohm so
-* that its conductance at the gate holds the input resistance positive. The
-* stopper noise lies in series with the gate, so it is kept at 33 ohm.
+* that its conductance at the gate holds the input resistance positive.
+*
+* The sink and the boost run at twice the vsfn diode's old density, so they
+* put half the drain, well and wiring capacitance on the output for the same
+* current, and the sink's gm per mA is lower, which is what its noise follows.
 
-* Each multi-finger device is one drawn finger with m, so that it carries
-* the outer fringe of every finger (the kit divides it by ng) and the
-* junction areas of a finger between shared diffusions.
+* Every device is drawn in 4 um fingers with m. The wiring estimate goes per
+* finger, so fingers half as many as at 2 um carry half of it.
 
 *==============================================================================
 * Positive side
 *==============================================================================
 
 * coupling and re-bias
-xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
+xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 1.2 dB of divider loss, 140 fF of core load
 xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
 xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
-xrsp   gate_ac_p  gate_p     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its noise was 12% of the output at ss_hot at 100 ohm
+xrsp   gate_ac_p  gate_p     vss  rppd   w=13u   l=0.5u  ; 15 ohm stopper, in series with the gate, so its noise is the input's
 
 * follower
-xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=2u    l=0.13u  m=56   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
-xisop  outp  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
-
-* wire loads, estimated per finger from the drawn core
-xwgp   gate_p     vss        cparasitic  c=45f           ; 0.8 fF x 56 gate fingers, as on M1's gates
-xwop   outp       vss        cparasitic  c=125f          ; 0.70 fF x 178 fingers of follower, sink and boost, as on M2's drains
-xwxp   gate_x_p   vss        cparasitic  c=29f           ; 0.8 fF x 36 boost gate fingers
+xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=4u    l=0.13u  m=28   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 50 uA/um, output 0.35 V at ss_hot
+xisop  outp  vdd    vss   isolbox       w=7.91u l=18u             ; isolation well, at the core wells' enclosures
 
 * sink and boost
-xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=86   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 43 copies of the vsfn diode, 4.1 mA
-xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 18 copies, 1.7 mA, gate on the opposite output
-xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
+xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=22   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 22 copies of the vsfn diode, 3.9 mA
+xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=9    as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 9 copies, 1.6 mA, gate on the opposite output
+xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 45 fF of boost gate
 xcxbp  outn       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
+
+* wire loads, estimated per finger from the drawn core
+xwgp   gate_p     vss        cparasitic  c=22f           ; 0.8 fF x 28 gate fingers, as on M1's gates
+xwop   outp       vss        cparasitic  c=41f           ; 0.70 fF x 59 fingers of follower, sink and boost, as on M2's drains
+xwxp   gate_x_p   vss        cparasitic  c=7f            ; 0.8 fF x 9 boost gate fingers
 
 *==============================================================================
 * Negative side
 *==============================================================================
 
 * coupling and re-bias
-xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 0.8 dB of divider loss, 140 fF of core load
+xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 1.2 dB of divider loss, 140 fF of core load
 xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
 xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
-xrsn   gate_ac_n  gate_n     vss  rppd   w=6u    l=0.5u  ; 33 ohm stopper, its noise was 12% of the output at ss_hot at 100 ohm
+xrsn   gate_ac_n  gate_n     vss  rppd   w=13u   l=0.5u  ; 15 ohm stopper, in series with the gate, so its noise is the input's
 
 * follower
-xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=2u    l=0.13u  m=56   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 2 um fingers, 52 uA/um, output 0.3 V at ss_cold
-xison  outn  vdd    vss   isolbox       w=16u   l=13u            ; isolation well, estimated 16 x 13 um
-
-* wire loads, estimated per finger from the drawn core
-xwgn   gate_n     vss        cparasitic  c=45f           ; 0.8 fF x 56 gate fingers, as on M1's gates
-xwon   outn       vss        cparasitic  c=125f          ; 0.70 fF x 178 fingers of follower, sink and boost, as on M2's drains
-xwxn   gate_x_n   vss        cparasitic  c=29f           ; 0.8 fF x 36 boost gate fingers
+xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=4u    l=0.13u  m=28   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 50 uA/um, output 0.35 V at ss_hot
+xison  outn  vdd    vss   isolbox       w=7.91u l=18u             ; isolation well, at the core wells' enclosures
 
 * sink and boost
-xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=86   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 43 copies of the vsfn diode, 4.1 mA
-xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  m=36   as=0.38p ad=0.38p ps=2.38u pd=2.38u  ; 18 copies, 1.7 mA, gate on the opposite output
-xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 90 fF of boost gate
+xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=22   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 22 copies of the vsfn diode, 3.9 mA
+xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=9    as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 9 copies, 1.6 mA, gate on the opposite output
+xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 45 fF of boost gate
 xcxbn  outp       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxn   vsfn       gate_x_n   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
+
+* wire loads, estimated per finger from the drawn core
+xwgn   gate_n     vss        cparasitic  c=22f           ; 0.8 fF x 28 gate fingers, as on M1's gates
+xwon   outn       vss        cparasitic  c=41f           ; 0.70 fF x 59 fingers of follower, sink and boost, as on M2's drains
+xwxn   gate_x_n   vss        cparasitic  c=7f            ; 0.8 fF x 9 boost gate fingers
 
 .ends lna_follower
