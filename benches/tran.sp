@@ -39,4 +39,14 @@ rtrim0   trim0_drive trim0 1k
 * LNA and mixer load
 xlna     rfin_p rfin_n out_p out_n range_lo trim3 trim2 trim1 trim0 vdd vss lna_top
 xmixer   out_p  out_n  vss mixer_port
+
+* Newton start for op
+* From zero, op stopped on the dead bias state or failed at some codes once
+* any DC path was added to the bias, so each op starts near the running
+* state (typical levels). The nodesets are released after the first
+* iterations, and every op is still compared with the ramped state.
+.nodeset v(xlna.vbias)=0.64 v(xlna.vcas)=0.83 v(xlna.vsfn)=0.65
++ v(xlna.xbias.pgate)=0.65 v(xlna.xbias.ngate)=0.69
++ v(xlna.core_p)=0.8 v(xlna.core_n)=0.8 v(xlna.xcore.drainp)=0.23 v(xlna.xcore.drainn)=0.23
++ v(xlna.xcore.gatep)=0.64 v(xlna.xcore.gaten)=0.64 v(out_p)=0.5 v(out_n)=0.5
 .end
