@@ -336,6 +336,7 @@ class Bench:
         self.pins = pins
         self.netlist_text = None
         self.settled = {}
+        self.gmin = DEFAULT_GMIN
 
     def run(self, text):
         """Run a command. An analysis whose op does not converge is run
@@ -362,7 +363,7 @@ class Bench:
                     failure = error
             raise failure
         finally:
-            self.session.command(f"option gmin={DEFAULT_GMIN:g}")
+            self.session.command(f"option gmin={self.gmin:g}")
 
     # -------------------------------------------------------------------------
     # Conditions
@@ -370,6 +371,7 @@ class Bench:
 
     def conditions(self, temp, vdd, code, low_range=False):
         """Temperature, supply and pins without re-parsing the circuit."""
+        self.default_gmin()
         self.run(f"option temp={temp}")
         self.run(f"alter vsupply dc={vdd}")
         if not self.pins:
@@ -409,7 +411,37 @@ class Bench:
     def check_bias(self):
         # the operating point under an analysis can settle on the dead state
         self.run("op")
+        if self.bias_dead():
+            # ngspice's last resort after gmin and source stepping, a
+            # transient from zero without a supply ramp, ends on the dead
+            # state where the bias never started (vbias 0.01 V at ss_cold,
+            # codes 2 and 8 of the gain bench). op is run again with gmin
+            # moved a decade either way, as for an op that fails outright.
+            # The gmin that finds the running state stays set until the
+            # next conditions, because the analysis after this check runs
+            # its own op, which at the default gmin fell on the dead state
+            # again (the gain at code 8 read -30.8 dB at ss_cold).
+            for gmin in RETRY_GMIN:
+                self.session.command(f"option gmin={gmin:g}")
+                self.session.command(f"echo op on the dead state, retried at gmin {gmin:g}")
+                self.run("op")
+                if not self.bias_dead():
+                    # run() puts its own gmin back after an op that failed
+                    self.session.command(f"option gmin={gmin:g}")
+                    self.gmin = gmin
+                    Bench.op_retries += 1
+                    break
+            else:
+                self.session.command(f"option gmin={self.gmin:g}")
         self.check_vbias()
+
+    def default_gmin(self):
+        if self.gmin != DEFAULT_GMIN:
+            self.session.command(f"option gmin={DEFAULT_GMIN:g}")
+            self.gmin = DEFAULT_GMIN
+
+    def bias_dead(self):
+        return self.bias_node is not None and not 0.25 < self.level(self.bias_node) < 1.0
 
     def check_vbias(self):
         if self.bias_node is None:
@@ -504,6 +536,7 @@ class Bench:
     def reparse(self, temp, vdd, code, low_range, **parameters):
         """Supply and pin levels as parameters, so a transient's ramp and
         its first point reach them."""
+        self.default_gmin()
         self.run(f"alterparam vdd={vdd}")
         for pin, bit in zip(PINS, trim.code_bits(code)):
             self.run(f"alterparam {pin}={bit}")

@@ -96,7 +96,7 @@ xm1r       replica_mid     vbias           vss             vss             sg13_
 * ----------------------------------------------------------------------------
 
 * follower sink reference
-xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=48   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 9.6 units, 188 uA at tt
+xsfnleg    vsfn            pgate           vdd             vdd             sg13_lv_pmos  w=3u     l=1u     m=43   as=0.57p ad=0.57p ps=3.38u pd=3.38u  $ 8.6 units, 168 uA at tt
 xsfn       vsfn            vsfn            vss             vss             sg13_lv_nmos  w=4u     l=0.13u  ng=1   as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ one 4 um finger at 47 uA/um, copied 31 times per side
 
 * cascode reference

@@ -64,10 +64,14 @@ xrln    outn      ldn       vss       rsil          w=4u      l=27.5u
 * Shunt feedback
 * ----------------------------------------------------------------------------
 
-* Rf 500 ohm, Cf 0.73 pF. The closed-loop gain approaches Rf over the source
+* Rf 415 ohm, Cf 0.73 pF. The closed-loop gain approaches Rf over the source
 * resistance, so Rf sets the ceiling that the core gain is pressed under.
-xrfp    outp      feedp     vss       rppd          w=2u      l=3.5u
-xrfn    outn      feedn     vss       rppd          w=2u      l=3.5u
+* At 500 ohm, with the follower's wire loads, flatness reached 1.0 dB at
+* ff_cold, where the gain rises toward the tank's peak above the band, and
+* 0.87 dB at ss_hot_rc, where it falls; 415 ohm lowers the loop gain and
+* holds both under 0.9 dB, and the trim picks a higher code for the gain.
+xrfp    outp      feedp     vss       rppd          w=2u      l=2.9u
+xrfn    outn      feedn     vss       rppd          w=2u      l=2.9u
 xcfp    gatep     feedp     cap_cmim                w=22u     l=22u
 xcfn    gaten     feedn     cap_cmim                w=22u     l=22u
 

@@ -37,8 +37,8 @@
 *==============================================================================
 
 * coupling and re-bias
-xccp   gate_ac_p  inp        cap_cmim    w=22u   l=22u   ; 0.73 pF, 1.2 dB of divider loss, 140 fF of core load
-xcbp   inp        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
+xccp   gate_ac_p  inp        cap_cmim    w=25.8u l=25.8u ; 1.0 pF, 0.9 dB of divider loss on about 0.11 pF of gate
+xcbp   inp        vss        cparasitic  c=100f          ; bottom plate, estimated wire load
 xrbp   vdd        gate_ac_p  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
 xrsp   gate_ac_p  gate_p     vss  rppd   w=13u   l=0.5u  ; 15 ohm stopper, in series with the gate, so its noise is the input's
 
@@ -47,8 +47,8 @@ xm1    vdd   gate_p  outp  outp  sg13_lv_nmos  w=4u    l=0.13u  m=28   as=0.76p 
 xisop  outp  vdd    vss   isolbox       w=7.91u l=18u             ; isolation well, at the core wells' enclosures
 
 * sink and boost
-xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=22   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 22 copies of the vsfn diode, 3.9 mA
-xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=9    as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 9 copies, 1.6 mA, gate on the opposite output
+xm3    outp  vsfn      vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=22   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 22 copies of the vsfn diode, 3.5 mA
+xm5    outp  gate_x_p  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=9    as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 9 copies, 1.4 mA, gate on the opposite output
 xcxp   gate_x_p   outn       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 45 fF of boost gate
 xcxbp  outn       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxp   vsfn       gate_x_p   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap
@@ -63,8 +63,8 @@ xwxp   gate_x_p   vss        cparasitic  c=7f            ; 0.8 fF x 9 boost gate
 *==============================================================================
 
 * coupling and re-bias
-xccn   gate_ac_n  inn        cap_cmim    w=22u   l=22u   ; 0.73 pF, 1.2 dB of divider loss, 140 fF of core load
-xcbn   inn        vss        cparasitic  c=73f           ; bottom plate, estimated wire load
+xccn   gate_ac_n  inn        cap_cmim    w=25.8u l=25.8u ; 1.0 pF, 0.9 dB of divider loss on about 0.11 pF of gate
+xcbn   inn        vss        cparasitic  c=100f          ; bottom plate, estimated wire load
 xrbn   vdd        gate_ac_n  vss  rppd   w=0.5u  l=2u    ; 1.2 kohm, 0.85 ns with the cap
 xrsn   gate_ac_n  gate_n     vss  rppd   w=13u   l=0.5u  ; 15 ohm stopper, in series with the gate, so its noise is the input's
 
@@ -73,8 +73,8 @@ xm2    vdd   gate_n  outn  outn  sg13_lv_nmos  w=4u    l=0.13u  m=28   as=0.76p 
 xison  outn  vdd    vss   isolbox       w=7.91u l=18u             ; isolation well, at the core wells' enclosures
 
 * sink and boost
-xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=22   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 22 copies of the vsfn diode, 3.9 mA
-xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=9    as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 9 copies, 1.6 mA, gate on the opposite output
+xm4    outn  vsfn      vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=22   as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 22 copies of the vsfn diode, 3.5 mA
+xm6    outn  gate_x_n  vss  vss  sg13_lv_nmos  w=4u    l=0.13u  m=9    as=0.76p ad=0.76p ps=4.38u pd=4.38u  ; 9 copies, 1.4 mA, gate on the opposite output
 xcxn   gate_x_n   outp       cap_cmim    w=16u   l=16u   ; 0.38 pF against about 45 fF of boost gate
 xcxbn  outp       vss        cparasitic  c=38f           ; bottom plate on the output side, estimated
 xrxn   vsfn       gate_x_n   vss  rhigh  w=0.5u  l=17u   ; 55 kohm DC feed, 21 ns with the cap

@@ -490,15 +490,15 @@ def test_one_finger_of_m1_missing_fails(which):
 
 
 def test_longer_rf_fails():
-    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l="3.6u")
+    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l="3.1u")
     failures, _ = sized(drawn)
     assert len(failures) == 1
-    assert failures[0].startswith("xrfp: rppd between feedp and outp has l=3.6u drawn")
-    assert failures[0].endswith(", 3.5u in the schematic")
+    assert failures[0].startswith("xrfp: rppd between feedp and outp has l=3.1u drawn")
+    assert failures[0].endswith(", 2.9u in the schematic")
 
 
-@pytest.mark.parametrize("length, width, good", [("3.53u", "3.23u", True), ("3.54u", "3.2u", False),
-                                                 ("3.5u", "3.24u", False)])
+@pytest.mark.parametrize("length, width, good", [("2.925u", "3.23u", True), ("2.93u", "3.2u", False),
+                                                 ("2.9u", "3.24u", False)])
 def test_sizes_within_one_percent_pass(length, width, good):
     drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l=length)
     fingers, sizes = m1_fingers(drawn), {"w": width, "l": "0.1312u"}
@@ -525,13 +525,13 @@ def test_device_on_one_side_only_fails():
 
 
 def test_size_check_takes_the_devices_in_either_order():
-    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l="3.6u")
+    drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", l="3.1u")
     drawn.remove(m1_fingers(drawn)[3])
     forward, backward = sized(drawn), sized(drawn[::-1])
     assert forward == backward and len(forward[0]) == 2
 
 
-@pytest.mark.parametrize("width, length, quantity", [("2.01u", "3.528u", "l"), ("2.016u", "3.51u", "w")])
+@pytest.mark.parametrize("width, length, quantity", [("2.01u", "2.9232u", "l"), ("2.016u", "2.908u", "w")])
 def test_largest_difference_of_a_group(width, length, quantity):
     drawn = resized(magic_fingers(core_schematic()), ["outp", "feedp"], "rppd", w=width, l=length)
     rows = {row[0]: row for row in sized(drawn)[1]}
