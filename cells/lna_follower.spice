@@ -17,8 +17,8 @@
 * Part of each sink (the boost) is driven from the opposite output through a
 * small coupling cap. It adds negative conductance to the differential
 * output and cancels most of the port's 10 mS and the devices' gds. In common
-* mode the same devices add positive conductance. The follower gm (42 mS at
-* tt, 33 mS at ss_hot_rc) keeps the differential output conductance positive
+* mode the same devices add positive conductance. The follower gm (39 mS at
+* tt, 31 mS at ss_hot_rc) keeps the differential output conductance positive
 * at every corner.
 *
 * With the boost on, the follower into its capacitive load shows a negative

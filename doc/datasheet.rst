@@ -23,6 +23,23 @@ load is reactive, and carries a 4-bit current trim. A low gain range, chosen by 
 AC-coupled load and feedback branches. AC-coupled source followers,
 re-biased from vdd, drive the mixer.
 
+The load is a tank rather than the shunt-peaked load of the specification.
+RL of 50 ohm, Lload of 2.4 nH and about 0.43 pF on the core output give
+m = L/(R^2 C) of 1.78 at tt in the gain bench, which reads the load
+branch at 4 GHz, and Lload resonates with the core output
+near 4 GHz. The specification's m of 0.30 to 0.55 at tt is a locked row
+(load_m) that is out of reach at 1.08 V. With the out_core loads of the
+clean-clone CI run of commit 3b23cec at tt, m = 0.41 gives about 50 ohm at
+4 GHz against about 98 ohm for the tank at equal R and C. The same gain
+would then need R near 150 ohm, 2.5 times the DC drop, which M2's margin at
+ss_hot_rc cannot give, or about twice M1's current, which breaks 32 mA at
+tt. Three designed attempts are recorded in ``doc/attempts``, each in its
+own file: RL of 58 ohm with Lload of 0.9 nH and RL near 100 ohm at 2.5 nH,
+both on the schematic, and m = 0.32 on the extraction. The third missed the gain after
+trim, flatness, NF, the range step and the supply current at corners where
+the tank meets them (design failure notes, sections 5.2 and 8.3), so the
+tank stays.
+
 The block diagram shows one side of the signal path and the shared parts.
 
 ::
@@ -59,7 +76,7 @@ The pins of ``lna_top`` are listed below.
      - RF input pads, 100 ohm differential, 0 V DC through the board's bias tees
    * - out_p, out_n
      - output
-     - To the mixer RF port, DC-coupled, common mode 0.32 to 0.62 V over the corners
+     - To the mixer RF port, DC-coupled, common mode 0.35 to 0.65 V over the corners
    * - range_lo
      - input
      - CMOS level, 1 selects the low gain range
@@ -155,17 +172,20 @@ picker runs the 16 codes at 4 GHz, 27 C and 1.2 V at the part's process and
 passives, and picks the code whose high-range gain is nearest 13.2 dB, a tie
 going to the lower code. 13.2 dB rather than 13 dB centres the spread over
 supply and temperature: from 27 C and 1.2 V the held code loses about
-2.1 dB at ss_hot_rc and gains about 1.2 dB at ff_cold. That code is then held over supply
+2.1 dB at ss_hot_rc and gains about 1.1 dB at ff_cold. That code is then held over supply
 and temperature. The gain rises with the code at every process, in steps of
-at most 0.36 dB. On the extraction at tt the span runs from 11.04 dB at
-code 0 to 13.88 dB at code 15, and tt picks code 10. Code 15 gives 13.36 to
-14.47 dB over the processes, so the target lies less than 1 dB inside the
-span at tt and at the ss process with wcs resistors, and tt's code lies
-above the 4 to 9 that the trim row asks (section 10).
+at most 0.38 dB. On the extraction at tt the span runs from 10.38 dB at
+code 0 to 13.26 dB at code 15, and tt picks code 14. Code 15 gives 12.75 to
+13.67 dB over the processes, so the target lies less than 1 dB inside the
+span at every process and beyond it at the ss process with wcs resistors,
+which holds code 15, and tt's code lies above the 4 to 9 that the trim row
+asks (section 11). The 415 ohm feedback, which holds flatness with the
+follower's wire loads, lowered the gain at every code (design failure
+notes, section 9.2).
 
 The curves of this datasheet are drawn by ``make plots`` from ``signoff
 sim`` runs of the flatness, s11, noise, gain and model benches at every
-corner, on commit 169390b and the extraction.
+corner, on commit ab541fe and the extraction.
 
 .. image:: trim.png
    :alt: Gain at 4 GHz against trim code at 27 C and 1.2 V at each corner's process
@@ -174,7 +194,7 @@ In the low range an NMOS switch closes RL_lo from the core output to vss,
 and another closes Rf_lo across Rf. Each branch is AC-coupled, and each
 switch channel is held at vss through rhigh, so a range change moves no DC
 level. RL_lo, Rf and Rf_lo are rppd, so that rsil's temperature
-coefficient leaves the step. The step at 4 GHz is 9.3 to 10.4 dB over the
+coefficient leaves the step. The step at 4 GHz is 8.8 to 10.0 dB over the
 corners, and S11 stays at or below -6 dB in both ranges.
 
 .. image:: gain.png
@@ -186,10 +206,12 @@ corners, and S11 stays at or below -6 dB in both ranges.
 6 Noise and linearity
 =====================
 
-The noise figure is taken from ``.noise`` with the source at 290 K. At
-ss_hot the source carries 40.0% of the output noise at 4 GHz, against the
-40.4% that 4.5 dB needs at 85 C, and NF misses the limit by 0.06 dB there
-(section 10); ss_hot_rc meets it. The model's noise figure at
+The noise figure is taken from ``.noise`` with the source at 290 K. NF is
+highest at the slow hot corners, 4.22 dB at ss_hot and 4.24 dB at
+ss_hot_rc. At ss_hot the source carries 43.0% of the output noise at
+4 GHz, against the 40.4% that 4.5 dB needs at 85 C; M1 carries 17.3%, Rf
+12.5% and the follower 12.4%, of which 4.8% is the follower device, 3.7%
+its sink, 1.9% its stopper, 1.5% the boost and 0.6% the re-bias resistor. The model's noise figure at
 typical, cascaded from the noise of each block, is drawn as markers.
 
 .. image:: nf.png
@@ -321,7 +343,17 @@ every device's size with the schematic stand in, and the item stays open.
 .. image:: lna_core_layout.png
    :alt: Drawn gain core lna_core
 
-10 Open items
+10 Comparison with the source paper
+===================================
+
+The table below sets this design, at tt and at the worst corner of each
+figure in the sign-off run of section 4, beside the measured results of
+Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband flat gain low noise
+amplifier", Journal of Semiconductors 31(2), 2010, section 4 and Table 1.
+
+.. include:: datasheet_paper.rst
+
+11 Open items
 =============
 
 The items below stand open in the pending list that CI prints, each with

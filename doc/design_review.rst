@@ -453,3 +453,115 @@ five corners (design failure notes, section 8.2).
      - 1.5 us per later state, with a settling test over its last 0.1 us;
        0.5 us left 7 mV unsettled.
      - ``tests/test_bias.py``, CI time in the README
+
+6 Review of the release margin and the drawn bias and followers
+===============================================================
+
+Commit 3b23cec was run as CI runs it, on a clean clone with an empty HOME,
+in 8 min 29 s and 38 CPU-minutes on 8 cores. It ended SIGNOFF OPEN with one
+row of the specification missed, NF at ss_hot (4.56 dB against 4.5 dB). The
+plan's next step, which works NF at ss_hot before the bias and the
+followers are drawn, was then reviewed against that run's own folders.
+The figures below come from single runs of that run's own decks, changed
+only in the follower sink's multiplier or by added capacitors.
+Findings 44 to 46 are serious and 47 and 48 minor. The outcome of each fix
+is given after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 44
+     - serious
+     - At ss_hot and code 5, 1.25 to 2 times the follower's current only
+       took its share of the output noise from 15.7% to 14.5% and NF to
+       4.487 dB, while the sink's VDS - VDS,sat fell from 133 to -12 mV.
+       The 33 ohm stopper and the 1.2 kohm re-bias resistor, which do not
+       scale with current, hold 4.7 of the 15.7 points, and the sink with
+       its boost has more gm (51.9 mS) than the follower (38.0 mS).
+     - The noise bench splits the follower's share into the device, its
+       stopper, its re-bias resistor, the sink and the boost, and the gain
+       bench prints the sink's VDS - VDS,sat. These are worked before the
+       follower's current, and any slope of that current keeps 50 mV on
+       the sink at ss_hot.
+     - ``noise_follower_device_pct``, ``noise_follower_stopper_pct``,
+       ``noise_follower_rebias_pct``, ``noise_follower_sink_pct`` and
+       ``noise_follower_boost_pct`` of the noise bench; ``sink_margin_v``
+       of the gain bench at ss_hot; nf at the five corners
+   * - 45
+     - serious
+     - More M1 current at the hot corners buys no NF. At ss_hot_rc, code 15
+       instead of 14 adds 4% of M1's current, takes M2's margin from 65.8
+       to 38.9 mV and lowers the gain by 0.02 dB. The 2.4% that 50 mV
+       allows is worth about 0.01 dB at ss_hot.
+     - The follower's own contributors are worked first, then Rf with S11
+       and flatness checked beside it. M1's margin at the hot corners stays
+       in the pending list with its analysis.
+     - nf at the five corners; headroom
+   * - 46
+     - serious
+     - The follower's schematic had no wire load. At ss_hot_rc and code 14,
+       20 fF more on each follower gate took flatness from 0.982 to
+       1.064 dB and the follower loss from 3.61 to 3.82 dB. About 5 fF
+       breaks the row, while the drawn core's wiring per gate finger,
+       scaled to the follower's 56 fingers, comes to about 45 fF.
+     - lna_follower's schematic carries estimated gate and output wire
+       loads, scaled per finger from the drawn core, and every lever is
+       sized with them in place.
+     - flatness and follower_loss at the five corners
+   * - 47
+     - minor
+     - Flatness of 0.9 dB at ff_cold needs about 0.65 times the follower's
+       current, and at the cold ss crossing with wcs passives that gives
+       4.31 dB of follower loss.
+     - A cold slope of the follower's current, if one is made, is judged
+       at the cold crossings as well as at the locked corners.
+     - follower_loss at the cold crossings (crossings record)
+   * - 48
+     - minor
+     - A slope of the follower's current that pivots at 27 C leaves the
+       trim rows as they are, code 10 at tt and 0.16 dB inside the span at
+       ss_hot_rc.
+     - No lever is aimed at them. trim_code and trim_inside stay in the
+       pending list with their analysis.
+     - trim_code and trim_inside
+
+The same review checked the shunt-peaked load against the run's out_core
+loads at tt. A load at m = 0.41 gives 50.5 ohm at 4 GHz where the tank
+gives 97.8 ohm, and the peaked load needs R near 150 ohm to match it. The
+load's m is therefore a locked row at tt, marked out of reach with the
+three attempt records of the load, and the tank stays. It is covered by the
+load_m row.
+
+The outcomes below come from ``signoff sim`` runs of the gain, flatness,
+noise and current benches at the five locked corners on commit ab541fe,
+with the drawn core's extraction and the follower's wire loads
+(design failure notes, section 9), and from ``make crossings`` on the same
+commit (crossings record, section 2).
+
+- 44: the split was worked first. The stopper (33 to 15 ohm) and the
+  denser sink and boost took the follower's share at ss_hot from 16.0%, with
+  the wire loads in place, to
+  12.4% (device 4.8%, sink 3.7%, stopper 1.9%, boost 1.5%, re-bias 0.6%).
+  NF at ss_hot is 4.22 dB, and the sink keeps 0.133 V of VDS - VDS,sat
+  there (0.130 V at ss_cold, the least of the five corners).
+- 45: no lever went to M1's current. NF is at most 4.24 dB (ss_hot_rc) at
+  the five corners, and M1's margin stays in the pending list: 48 mV at
+  ss_hot and 39 mV at ss_hot_rc, where the trim now picks code 15.
+- 46: with the wire loads in place flatness at ss_hot_rc first read
+  1.362 dB. After the three attempts of the design failure notes,
+  section 9.2, it reads 0.853 dB there and 0.889 dB at ff_cold, the
+  highest of the five, and the follower loss is at most 3.32 dB.
+- 47: the slope of the follower's current in temperature (attempt 2) left
+  flatness at ff_cold at 1.004 dB and was not kept. The cold crossings
+  read a follower loss of at most 2.96 dB where the gain bench finished;
+  at ss_cold_highr the gain bench stopped on its settling check, which is
+  listed in the pending list.
+- 48: no lever was aimed at the trim rows. With Rf at 415 ohm tt picks
+  code 14 and the target lies 0.06 dB inside the span at tt and 0.45 dB
+  beyond it at ss_hot_rc; both stay in the pending list.

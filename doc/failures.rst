@@ -1089,3 +1089,311 @@ layout: the second by the drc item of ``signoff run signoff/lna_core.toml``.
      - Each strip stops 0.05 um short of the strip it meets, and plain p+
        active with its pSD fills the gap, so contacts across a joint are at
        least 0.19 um apart at any strip length.
+
+9 Release margin with the follower's wire loads
+===============================================
+
+The rows below are taken on the drawn core's extraction with the follower's
+estimated wire loads in its schematic (gate, output and boost-gate wiring,
+about 0.8 fF per gate finger, scaled from the drawn core). Each figure comes
+from ``signoff sim signoff/tickpulse.toml BENCH --corner CORNER --samples
+0`` runs of the gain, flatness, range, s11, noise, current and gain_code15
+benches on the commit named in each entry, its core extracted by ``make
+extract``. The gain is the gain after trim at 4 GHz; the code is the one
+that the corner's process picks at 27 C and 1.2 V. The targets of this step
+were NF at most 4.35 dB, flatness at most 0.9 dB, gain after trim 10.5 to
+14.5 dB, follower loss at most 3.5 dB and 30 mA at tt, at every corner and
+within the specification's rows.
+
+9.1 The wire loads
+------------------
+
+With the wire loads in place (commit cd99060), flatness at ss_hot_rc read
+1.362 dB against the 0.98 dB that the same circuit gave without them. The
+follower loss rose to 4.00 dB at ss_hot and 4.65 dB at ss_hot_rc, and the
+gain after trim at ss_hot_rc fell to 9.67 dB.
+
+.. list-table:: Wire loads in place, before the attempts (commit cd99060)
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code
+     - 15
+     - 13
+     - 15
+     - 13
+     - 13
+   * - Gain after trim (dB)
+     - 12.80
+     - 10.84
+     - 9.67
+     - 13.46
+     - 14.46
+   * - Follower loss (dB)
+     - 3.58
+     - 4.00
+     - 4.65
+     - 3.47
+     - 2.83
+   * - NF (dB)
+     - 3.22
+     - 4.13
+     - 4.33
+     - 2.76
+     - 2.63
+
+The supply current at tt was 31.8 mA. The budget that the attempts worked
+on was printed by the gain bench at ss_hot_rc: the follower's output node
+carried G 4.9 mS and B 22.1 mS at 4 GHz, of which the sink gave 3.6 mS of
+B, the boost 2.4 mS, the boost's gate feed 3.5 mS, the isolation wells
+3.4 mS, the wiring 5.3 mS and the mixer port 3.8 mS, against a follower gm
+of 30 mS. The noise bench's split of the follower's share at ss_hot was
+5.1% for the device, 3.5% for its stopper, 0.6% for the re-bias resistor,
+4.8% for the sink and 2.0% for the boost.
+
+9.2 Attempts
+------------
+
+Attempt 1 (commit d674c89, with the benches' nodesets of commit 03b5bcc)
+works on the follower's output node and on its own contributors. Every
+follower device is drawn in 4 um fingers, so the per-finger wiring falls
+by half; the sink and boost run at twice the reference density, which
+halves their drain, well and wiring capacitance and lowers the sink's gm
+per mA; the isolation wells are drawn compact; the stopper falls from 33
+to 15 ohm. B at the output node at ss_hot_rc fell from 22.1 to 14.1 mS.
+
+.. list-table:: Attempt 1, 4 um fingers, denser sink and boost, 15 ohm stopper
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code
+     - 10
+     - 6
+     - 14
+     - 6
+     - 6
+   * - Gain after trim (dB)
+     - 13.21
+     - 11.46
+     - 11.13
+     - 13.51
+     - 14.30
+   * - Flatness (+/- dB)
+     - 0.42
+     - 0.41
+     - 0.87
+     - 0.81
+     - 1.002
+   * - NF (dB)
+     - 3.33
+     - 4.31
+     - 4.09
+     - 2.98
+     - 2.86
+   * - Follower loss (dB)
+     - 2.62
+     - 3.00
+     - 3.45
+     - 2.50
+     - 2.02
+   * - Sink VDS - VDS,sat (V)
+     - 0.285
+     - 0.107
+     - 0.174
+     - 0.105
+     - 0.390
+   * - Supply current (mA)
+     - 28.19
+     - 27.28
+     - 24.98
+     - 26.23
+     - 32.44
+
+It met NF, the follower loss and the gain after trim at every corner, but
+flatness at ff_cold read 1.002 dB, over the specification's 1 dB. There the
+gain rises across the band (12.67 dB at 3.1 GHz to 14.54 dB at 4.9 GHz),
+while at ss_hot_rc it falls (11.33 to 9.63 dB, 0.87 dB).
+
+Attempt 2 (scratch copies of commit d674c89, not kept) works on the
+follower's current with a slope in temperature, as the review's finding 47
+asked for at ff_cold: a rppd resistor from vsfn to vss takes a third of the
+sink reference's current at 27 C, more when cold, and the reference leg
+grows to 72 units to put the current at 27 C back. It left flatness at
+ff_cold at 1.004 dB and put it at 0.92 dB at ss_hot_rc, with the follower
+loss at ss_hot_rc at 3.68 dB; a resistor taking half gave 3.86 dB there. The
+rising gain at ff_cold is the tank's peak above the band seen through the
+closed loop, and the follower's current barely moves it.
+
+.. list-table:: Attempt 2, follower current sloped in temperature
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code
+     - 11
+     - 7
+     - 15
+     - 7
+     - 6
+   * - Gain after trim (dB)
+     - 13.27
+     - 11.56
+     - 10.88
+     - 13.54
+     - 14.31
+   * - Flatness (+/- dB)
+     - 0.41
+     - 0.41
+     - 0.92
+     - 0.78
+     - 1.004
+   * - Follower loss (dB)
+     - 2.72
+     - 3.08
+     - 3.68
+     - 2.66
+     - 2.01
+
+Attempt 3 (commit ab541fe) moves the loop. On attempt 1's circuits Rf held
+10.8% of the output noise at ss_hot, 9.1% at ss_hot_rc and 11.1% at
+ff_cold, so a lower Rf costs some NF, which attempt 1 had in hand at
+4.31 dB against 4.35. Rf goes from 500 to 415 ohm, which lowers the loop
+gain and with it both the rise at ff_cold and the fall at ss_hot_rc. The
+follower's coupling cap goes from 0.73 to 1.0 pF (divider loss 1.2 to
+0.9 dB), and the sink reference from 9.6 to 8.6 units to hold the supply
+current, since the trim picks higher codes for the gain.
+
+.. list-table:: Attempt 3, Rf 415 ohm, 1.0 pF coupling, sink reference 8.6 units
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_hot_rc
+     - ss_cold
+     - ff_cold
+   * - Code
+     - 14
+     - 10
+     - 15
+     - 10
+     - 10
+   * - Gain after trim (dB)
+     - 13.16
+     - 11.44
+     - 10.61
+     - 13.45
+     - 14.23
+   * - Flatness (+/- dB)
+     - 0.365
+     - 0.342
+     - 0.853
+     - 0.705
+     - 0.889
+   * - NF (dB)
+     - 3.27
+     - 4.22
+     - 4.24
+     - 2.92
+     - 2.80
+   * - Follower loss (dB)
+     - 2.47
+     - 2.82
+     - 3.32
+     - 2.35
+     - 1.86
+   * - Sink VDS - VDS,sat (V)
+     - 0.307
+     - 0.133
+     - 0.193
+     - 0.130
+     - 0.419
+   * - Supply current (mA)
+     - 30.14
+     - 29.28
+     - 24.79
+     - 28.11
+     - 34.09
+   * - S11, high range (dB)
+     - -10.85
+     - -11.83
+     - -9.68
+     - -11.45
+     - -9.54
+   * - Rollett K, high range
+     - 1.91
+     - 2.71
+     - 2.37
+     - 2.59
+     - 1.67
+
+Attempt 3 is kept. The noise split of the follower's share at ss_hot is now
+4.8% for the device, 1.9% for the stopper, 0.6% for the re-bias resistor,
+3.7% for the sink and 1.5% for the boost (12.4% in all), and the source
+carries 43.0%. Two targets are still missed:
+
+- The supply current at tt is 30.14 mA against the 30 mA target (the
+  specification's row, 32 mA, is met). The trim's code 14 at tt runs M1
+  at 9.9 mA.
+- The core gain at code 8 and tt is 14.05 dB against the 14.5 dB of its
+  own row (14.67 dB on attempt 1). The 415 ohm feedback and the larger
+  coupling cap load out_core more; the trim's higher code puts the whole
+  gain back (13.16 dB at tt). The row stays in the pending list.
+
+Side variants of attempt 3 were run at the same corners on scratch copies
+and not kept. Rf at 415 ohm alone gave flatness 0.934 dB at ff_cold and
+31.98 mA at tt; Rf at 457 ohm, 0.989 dB and 29.67 mA; Rf at 415 ohm with the
+1.0 pF coupling, 0.918 dB and 30.43 mA. The sink reference at 8.4 units
+picked code 15 at tt and drew 30.71 mA. Rf at 457 ohm with the 1.0 pF
+coupling and 8.4 units drew 28.39 mA at tt but put flatness at 0.95 dB at
+ss_hot_rc.
+
+9.3 Operating point
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - op failed at ss_hot_rc (85 C, 1.08 V) with Rf at 415 ohm
+     - The follower's gates sit at the supply through their re-bias
+       resistors, and the benches' nodesets started them at 0 V.
+     - The benches set the follower gates to 1.1 V beside the input nodes.
+       Nodesets on the load nodes were tried as well and removed: they
+       broke the walk's transient op at a supply of 0 V.
+   * - op ended on the dead state at ss_cold (vbias 0.01 V at codes 2 and
+       8 of the gain bench)
+     - After gmin and source stepping, ngspice's last resort is a transient
+       from zero without a supply ramp, and it ends where the bias never
+       started. A ramped ``optran`` was tried first and left 14 of 16
+       codes dead.
+     - The bias check runs op again at gmin a decade either way when vbias
+       is outside 0.25 to 1.0 V, as for an op that fails outright.
+   * - The untrimmed gain at ss_cold read -30.8 dB (core gain -13.85 dB)
+       while its op matched the walked state to 0.1 uV
+     - The retried op had restored the default gmin, and the AC analysis
+       after it runs its own op, which fell on the dead state again. Read
+       in the gain bench's figures of the first five-corner run.
+     - The gmin that found the running state stays set until the next
+       change of conditions or the next walk; the rerun reads 13.19 dB.

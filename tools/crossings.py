@@ -16,12 +16,12 @@ OUTPUT = ROOT / "doc" / "crossings_table.rst"
 # figures of each bench, in table order
 FIGURES = {
     "gain": ["code", "gain_db", "headroom_v", "m1_margin_v", "m2_margin_v", "vcas_below_vdd_v",
-             "core_dc_v", "follower_loss_db", "gm_rl", "settled_held_mv"],
+             "core_dc_v", "follower_loss_db", "sink_margin_v", "gm_rl", "settled_held_mv"],
     "gain_code15": ["gain_db", "headroom_v", "vcas_below_vdd_v", "core_dc_v"],
     "flatness": ["ripple_db"],
     "range": ["step_db"],
     "s11": ["high_db", "low_db"],
-    "noise": ["nf_db"],
+    "noise": ["nf_db", "noise_follower_pct"],
     "stability": ["k_high", "delta_high", "k_low", "delta_low"],
     "startup": ["settle_us"],
     "startup_loaded": ["settle_us"],

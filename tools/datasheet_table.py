@@ -2,13 +2,15 @@
 # datasheet_table.py  Electrical table of the sign-off run
 # =============================================================================
 """Write doc/datasheet_table.rst from the values and verdicts of the last
-full run of signoff/tickpulse.toml."""
+full run of signoff/tickpulse.toml, and its comparison with the source paper
+to doc/datasheet_paper.rst."""
 
 import argparse
 import csv
 import pathlib
 import re
 import sys
+import textwrap
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,6 +19,7 @@ CONFIGS = (ROOT / "signoff" / "tickpulse.limits.toml", ROOT / "signoff" / "tickp
 PENDING = ROOT / "signoff" / "pending"
 OUTPUT = ROOT / "doc" / "datasheet_table.rst"
 PENDING_OUTPUT = ROOT / "doc" / "datasheet_pending.rst"
+PAPER_OUTPUT = ROOT / "doc" / "datasheet_paper.rst"
 
 # signoff labels a row "layout" when every cell is simulated from its
 # extraction, and "schematic" when any cell is simulated from its schematic.
@@ -288,6 +291,123 @@ def pending_table():
     return "\n".join(lines) + "\n"
 
 
+# =============================================================================
+# Comparison with the source paper
+# =============================================================================
+
+# Measured figures of Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband
+# flat gain low noise amplifier", Journal of Semiconductors 31(2), 2010,
+# section 4 and Table 1. The paper defines no figure of merit.
+PAPER = {
+    "gain":     (13.2,  "maximum S21, after about 6 dB of loss in its output buffer"),
+    "flatness": (0.45,  "3.0 to 5.0 GHz"),
+    "nf":       (3.2,   "least over 3 to 5 GHz after de-embedding, 5.5 dB at most"),
+    "s11":      (-13.0, "upper bound over 2.9 to 5.4 GHz"),
+    "p1db":     (-11.7, "at 5 GHz, -15.9 dBm at its lowest over 3 to 5 GHz"),
+    "power":    (17.2,  "9.6 mA of the core circuit from 1.8 V"),
+}
+# flatness bands, 3.0 to 5.0 and 3.1 to 4.9 GHz
+PAPER_BAND_GHZ  = 2.0
+DESIGN_BAND_GHZ = 1.8
+
+# key, label, row, signoff figure, unit, worse when higher
+COMPARED = (
+    ("gain",     "Gain",       "gain_trimmed",   "gain.gain_db",        "dB",     False),
+    ("flatness", "Flatness",   "flatness",       "flatness.ripple_db",  "+/- dB", True),
+    ("nf",       "NF",         "nf",             "noise.nf_db",         "dB",     True),
+    ("s11",      "S11",        "s11_high",       "s11.high_db",         "dB",     True),
+    ("p1db",     "Input P1dB", "p1db_high",      "model.p1db_high_dbm", "dBm",    False),
+    ("power",    "Power",      "supply_current", "current.idd_ma",      "mW",     True),
+)
+
+
+def figure_of_merit(gain_db, band_ghz, nf_db, power_mw):
+    """G x BW / ((F - 1) x P), G as a linear amplitude ratio."""
+    return 10 ** (gain_db / 20) * band_ghz / ((10 ** (nf_db / 10) - 1) * power_mw)
+
+
+def supplies_and_rows(configs):
+    supplies, rows = {}, {}
+    for path in configs:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+        for corner in data.get("corner", []):
+            if "vdd" not in corner:
+                raise TableError(f"{shown(path)}: corner {corner.get('name')} has no vdd")
+            supplies[corner["name"]] = corner["vdd"]
+        rows.update((row["name"], row) for row in data.get("spec", []) if "name" in row)
+    return supplies, rows
+
+
+def corner_values(row, entries, supplies, worse_higher, power):
+    """One value a corner, at every corner that the row judges."""
+    pick = max if worse_higher else min
+    values = {}
+    for corner in row.get("corners", list(supplies)):
+        if corner not in supplies:
+            raise TableError(f"row {row['name']} judges {corner}, which is not a corner")
+        found = [entry["value"] for entry in entries if entry["corner"] == corner and not entry["rest"]]
+        if not found:
+            raise TableError(f"row {row['name']} has no value at {corner}")
+        values[corner] = pick(found) * (supplies[corner] if power else 1.0)
+    return values
+
+
+def paper_table(run_name, values_path, configs=CONFIGS):
+    supplies, rows = supplies_and_rows(configs)
+    values = read_values(values_path, list(supplies))
+
+    # this design at tt and at the worst corner of each figure
+    typical, worst = {}, {}
+    for key, label, name, figure, unit, worse_higher in COMPARED:
+        row = rows.get(name)
+        if row is None or row.get("figure") != figure:
+            raise TableError(f"no row {name} of figure {figure} in the configuration")
+        if "tt" not in row.get("corners", list(supplies)):
+            raise TableError(f"row {name} is not judged at tt")
+        found = corner_values(row, values.get(name, []), supplies, worse_higher, key == "power")
+        typical[key] = found["tt"]
+        corner = (max if worse_higher else min)(found, key=found.get)
+        worst[key] = (found[corner], corner)
+
+    # figure of merit, the worst one from the worst corner of each figure
+    typical_merit = figure_of_merit(typical["gain"], DESIGN_BAND_GHZ, typical["nf"], typical["power"])
+    worst_merit = figure_of_merit(worst["gain"][0], DESIGN_BAND_GHZ, worst["nf"][0], worst["power"][0])
+    paper_merit = figure_of_merit(PAPER["gain"][0], PAPER_BAND_GHZ, PAPER["nf"][0], PAPER["power"][0])
+    merit_corners = (f"gain at {worst['gain'][1]}, NF at {worst['nf'][1]}, "
+                     f"power at {worst['power'][1]}")
+
+    header = ["Figure", "Unit", "This design, tt", "This design, worst", "Worst corner",
+              "Paper, measured", "Paper's conditions"]
+    body = []
+    for key, label, name, figure, unit, worse_higher in COMPARED:
+        paper_value, conditions = PAPER[key]
+        body.append([label, unit, number(typical[key]), number(worst[key][0]), worst[key][1],
+                     f"{paper_value:g}", conditions])
+    body.append(["Figure of merit", "GHz/mW", f"{typical_merit:.3f}", f"{worst_merit:.3f}",
+                 merit_corners, f"{paper_merit:.3f}", "with its least NF"])
+
+    lines = ["..",
+             f"   Generated by tools/datasheet_table.py from the sign-off run of {run_name}",
+             f"   ({shown(values_path.parent)}), do not edit.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "   :widths: 14 8 12 12 18 12 24",
+             ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {escape(cells[0])}")
+        lines += [f"     - {escape(cell)}" for cell in cells[1:]]
+    note = ("The figure of merit is G x BW / ((F - 1) x P), with G the gain as a linear "
+            "amplitude ratio, BW the band over which flatness is stated, in GHz "
+            f"({DESIGN_BAND_GHZ:g} GHz here, {PAPER_BAND_GHZ:g} GHz in the paper), F the linear "
+            "noise factor and P the DC power in mW. The paper defines none of its own. The "
+            "worst figure of merit takes each term at its own worst corner. Power is the "
+            "supply current times the corner's vdd, at the corners that the current row judges.")
+    lines += [""] + textwrap.wrap(note, 76)
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Electrical table of the sign-off run")
     parser.add_argument("--run", required=True, help="name of the run, such as git describe")
@@ -300,11 +420,13 @@ def main():
     try:
         text = build(arguments.run, values_path, table_path)
         pending = pending_table()
+        paper = paper_table(arguments.run, values_path)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet_table: {error}")
     OUTPUT.write_text(text)
     PENDING_OUTPUT.write_text(pending)
-    print(f"wrote {shown(OUTPUT)} and {shown(PENDING_OUTPUT)}")
+    PAPER_OUTPUT.write_text(paper)
+    print(f"wrote {shown(OUTPUT)}, {shown(PENDING_OUTPUT)} and {shown(PAPER_OUTPUT)}")
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@
 
 tickpulse-lna is a differential low-noise amplifier for the 3.1 to 4.9 GHz impulse-radio UWB receiver of a wearable patch. It takes the antenna signal from a 100 ohm differential input and drives the RF port of the I/Q mixer (200 ohm differential, 150 fF per side) with flat voltage gain, 13 dB by design and 10 to 15 dB by specification. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to 85 C. Gain is the differential voltage across the mixer load over half the source voltage.
 
-Each side is a cascode common-source stage (M1, M2) inside an Rf-Cf resistive shunt-feedback loop, loaded by rsil in series with a lumped inductor. A series gate inductor completes the broadband match. The two sides share no tail source, so the stage keeps its swing at 1.08 V. M1 runs 6.6 to 8.1 mA a side at the held codes, and M2 sits in an isolated p-well with its bulk on its source. A constant-gm bias, whose reference resistor is rsil in series with rppd (about +1100 ppm/K), sets M1's gm, which sets the gain at 4 GHz where the load is reactive, and carries a 4-bit current trim, and vcas comes from a wide-swing reference that copies M2 on an M1 copy held at the target VDS of M1, fed from the trimmed mirror. A low gain range, chosen by one pin, switches AC-coupled load and feedback branches. AC-coupled source followers, re-biased from vdd and each in its own isolated p-well, drive the mixer, and part of each sink is driven from the opposite output so that it cancels the mixer port's conductance in the differential mode. The technique follows Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband flat gain low noise amplifier", Journal of Semiconductors 31(2), 2010, sections 3.1 to 3.3.
+Each side is a cascode common-source stage (M1, M2) inside an Rf-Cf resistive shunt-feedback loop, loaded by rsil in series with a lumped inductor. A series gate inductor completes the broadband match. The two sides share no tail source, so the stage keeps its swing at 1.08 V. M1 runs 8.1 to 9.9 mA a side at the held codes, and M2 sits in an isolated p-well with its bulk on its source. A constant-gm bias, whose reference resistor is rsil in series with rppd (about +1100 ppm/K), sets M1's gm, which sets the gain at 4 GHz where the load is reactive, and carries a 4-bit current trim, and vcas comes from a wide-swing reference that copies M2 on an M1 copy held at the target VDS of M1, fed from the trimmed mirror. A low gain range, chosen by one pin, switches AC-coupled load and feedback branches. AC-coupled source followers, re-biased from vdd and each in its own isolated p-well, drive the mixer, and part of each sink is driven from the opposite output so that it cancels the mixer port's conductance in the differential mode. The technique follows Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband flat gain low noise amplifier", Journal of Semiconductors 31(2), 2010, sections 3.1 to 3.3.
 
-The load departs from that technique. With RL of 50 ohm, Lload of 2.4 nH and about 0.39 pF on the core output, m = L/(R^2 C) is about 2.0 at typical, so Lload and the core output form a tank near 4 GHz rather than a shunt-peaked load with m of 0.30 to 0.55. Three shunt-peaked loads were run on the drawn core; the last, at m = 0.32, missed the gain after trim, flatness, NF, the range step and the supply current at corners where the tank meets them (design failure notes, section 8.3), and the departure stands in `signoff/pending`.
+The load departs from that technique. With RL of 50 ohm, Lload of 2.4 nH and about 0.43 pF on the core output, the gain bench reads m = L/(R^2 C) of 1.78 at typical from the load branch at 4 GHz, so Lload and the core output form a tank near 4 GHz rather than a shunt-peaked load. The specification's m of 0.30 to 0.55 at typical is a locked row (load_m) that is out of reach at 1.08 V. With the out_core loads of the clean-clone CI run of commit 3b23cec at typical, m = 0.41 gives about 50 ohm at 4 GHz against about 98 ohm for the tank at equal R and C, so the same gain needs R near 150 ohm, 2.5 times the DC drop, which M2's margin at ss_hot_rc cannot give, or about twice M1's current, which breaks the 32 mA limit at typical (design plan, section 13). Three designed attempts are recorded in `doc/attempts/`, each in its own file: RL of 58 ohm with Lload of 0.9 nH and RL near 100 ohm at 2.5 nH, both on the schematic, and m = 0.32 on the drawn core's extraction, which missed the gain after trim, flatness, NF, the range step and the supply current at corners where the tank meets them (design failure notes, sections 5.2 and 8.3). The tank stays.
 
 The datasheet, with the electrical characteristics at every corner, the curves, the behavioural model and the open items, is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -30,7 +30,7 @@ The pins of `lna_top` are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | rfin_p, rfin_n | input | RF input pads, 100 ohm differential, 0 V DC |
-| out_p, out_n | output | To the mixer RF port, DC-coupled, common mode 0.32 to 0.62 V over the corners |
+| out_p, out_n | output | To the mixer RF port, DC-coupled, common mode 0.35 to 0.65 V over the corners |
 | range_lo | input | CMOS level, 1 selects the low gain range |
 | trim3..trim0 | input | Static binary current-trim code, trim3 the MSB |
 | vdd, vss | supply | 1.08 to 1.32 V, one ground |
