@@ -223,8 +223,9 @@ follower, six levels each, fitted with a Rapp law and cascaded. The full
 sweep on transistors (``make power-sweep``) drives the whole amplifier with
 a 4 GHz tone at each power and reads the fundamental after 4 ns. Its points
 are recorded in ``power_sweep.csv`` beside this datasheet, from commit
-eb624a8 with the drawn core's extraction, whose circuits are those of the
-sign-off run. The two are compared at tt below.
+84b3ad4 with the drawn core's extraction, whose circuits are those of the
+sign-off run. The two are compared at tt below, the model's figures from
+the model bench's ``signoff sim`` run at tt on commit ab541fe.
 
 .. list-table::
    :header-rows: 1
@@ -235,21 +236,22 @@ sign-off run. The two are compared at tt below.
      - Transistors (dBm)
      - Difference (dB)
    * - High
-     - -10.44
-     - -10.43
-     - 0.01
+     - -10.94
+     - -10.69
+     - 0.25
    * - Low
-     - -3.90
-     - -3.03
-     - 0.87
+     - -3.44
+     - -2.59
+     - 0.85
 
 The model holds the input network linear and takes each block's
 compression at its own input, so a match that moves with level and the
 harmonics passed between blocks are outside it. Which of them sets the
-0.87 dB difference in the low range has not been analysed. Both ranges
+0.85 dB difference in the low range, or the 0.25 dB in the high range,
+has not been analysed. Both ranges
 meet their stretch limits of -16 and -8 dBm at every corner (section 4);
 the high range is lowest at ss_hot_rc (-13.7 dBm in the model bench's
-``signoff sim`` run of commit b105a26).
+``signoff sim`` run of commit ab541fe).
 
 .. image:: compression.png
    :alt: Gain at 4 GHz against input power at tt, model and transistors
