@@ -40,6 +40,12 @@ rtrim0   trim0_drive trim0 1k
 xlna     rfin_p rfin_n out_p out_n range_lo trim3 trim2 trim1 trim0 vdd vss lna_top
 xmixer   out_p  out_n  vss mixer_port
 
+* Every node has 1 Tohm to ground (rshunt), a conductance on the matrix
+* diagonal that carries no noise and 1 pA at 1 V. Without it the gain
+* bench's op failed at every gmin at one code of one mismatch sample at
+* tt, on the netlist probed for the admittance tables.
+.options rshunt=1e12
+
 * Newton start for op
 * From zero, op stopped on the dead bias state or failed at some codes once
 * any DC path was added to the bias, so each op starts near the running

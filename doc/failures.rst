@@ -1397,3 +1397,17 @@ ss_hot_rc.
        in the gain bench's figures of the first five-corner run.
      - The gmin that found the running state stays set until the next
        change of conditions or the next walk; the rerun reads 13.19 dB.
+   * - The gain mismatch row at tt had no value: sample 6 of 30 stopped at
+       code 12 of the trim search, op failing at every gmin ("Transient op
+       failed, timestep too small", at an input ESD diode)
+     - Only on the netlist that the gain bench probes for its admittance
+       tables, whose zero-volt sources split every core and follower node;
+       the unprobed netlist found each code's op. Removing or moving any
+       one nodeset also let that code through, so the failure lay in the
+       Newton path, not in the circuit. Extra gmin, itl1 and srcsteps
+       values did not mend it.
+     - Every bench deck puts 1 Tohm from each node to ground (``.options
+       rshunt=1e12``), a conductance on the matrix diagonal without noise.
+       The 30 samples then all ran (12.89 to 13.24 dB), and the benches'
+       figures at the five corners were unchanged to the printed digits,
+       with fewer gmin retries.
