@@ -1404,8 +1404,8 @@ ss_hot_rc.
        tables, whose zero-volt sources split every core and follower node;
        the unprobed netlist found each code's op. Removing or moving any
        one nodeset also let that code through, so the failure lay in the
-       Newton path, not in the circuit. Extra gmin, itl1 and srcsteps
-       values did not mend it.
+       Newton path, not in the circuit. itl1 = 500, srcsteps = 50 or
+       gminsteps = 50 did not mend it.
      - Every bench deck puts 1 Tohm from each node to ground (``.options
        rshunt=1e12``), a conductance on the matrix diagonal without noise.
        The 30 samples then all ran (12.89 to 13.24 dB), and the benches'
