@@ -278,10 +278,11 @@ well and prints the model's gain at 4 GHz against it, worse of the two
 ranges (gain_error_db), the model's own high-range gain (model_gain_db),
 its noise figure (nf_db) and its P1dB in each range. The model agrees with
 the transistors within 0.03 dB at every corner (section 4). The planted
-fault of the model shortens the shunt-feedback resistors from 3.5 to 0.5 um,
-about a seventh of their 500 ohm, which takes the model's gain to 4.59 dB
-at tt (a ``signoff sim`` run of the model bench on a patched copy of commit
-b105a26, its core drawn and extracted again) and fails the model_gain row,
+fault of the model shortens the shunt-feedback resistors from 2.9 to 0.5 um,
+about a sixth of their 415 ohm, which takes the model's gain to 4.76 dB
+at tt and 3.00 to 5.98 dB over the corners (the sign-off's fault run in
+the clean-clone CI run of commit 2ea5d83, its core drawn and extracted
+again) and fails the model_gain row,
 which the design meets at every corner; the sign-off's fault run judges
 it.
 
@@ -338,7 +339,7 @@ the drawn core (``make extract``): Magic's devices and capacitors, with
 identical fingers folded into instances with m and the isolation wells
 added at their drawn size and nets. Magic puts 76.6 fF of wiring on each
 core output, 170.8 and 170.4 fF on the cascode nodes, 98.8 and 98.7 fF on
-the gates and 935 fF in all (``make extract`` on commit 731b74f). signoff's LVS cannot read the isolbox. The netgen match of
+the gates and 935 fF in all (``make extract`` on commit 2ea5d83). signoff's LVS cannot read the isolbox. The netgen match of
 the extraction, the well check, a resistor body check and a comparison of
 every device's size with the schematic stand in, and the item stays open.
 
@@ -354,6 +355,13 @@ Feng Lisong et al., "A 0.18 um CMOS 3-5 GHz broadband flat gain low noise
 amplifier", Journal of Semiconductors 31(2), 2010, section 4 and Table 1.
 
 .. include:: datasheet_paper.rst
+
+The gain, flatness, NF and input P1dB at tt are near the paper's. The
+figure of merit at tt is about 0.4 times the paper's, mostly from power:
+the supply current here counts the bias and both followers, about 11 mA
+of the 30.1 mA at tt, where the paper's 9.6 mA is its differential core
+circuit without its output buffer. S11 meets the specification's -6 dB
+with 3.5 dB to spare at the worst corner, against the paper's -13 dB.
 
 11 Open items
 =============
