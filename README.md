@@ -37,7 +37,7 @@ The pins of `lna_top` are listed below.
 
 ## 3 Results
 
-The figures below come from the sign-off run `signoff run signoff/tickpulse.toml` of 2026-12-25 on commit 2ea5d83, in CI on a clean clone (spec section). Every row is taken on the project's own extraction of the drawn core (`make extract`), with the bias and the follower, which the specification leaves undrawn, on their schematics; signoff therefore labels the rows "schematic". Figures are at the trimmed code unless the row says otherwise, and each column is one locked corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, low resistance, high capacitance), ss_hot_rc (1.08 V, 85 C, high resistance and capacitance), ss_cold (1.08 V, -20 C, low resistance, high capacitance) and ff_cold (1.32 V, -20 C, low resistance and capacitance). A margin is the distance to the limit at the worst corner. Four rows of the project's own budgets and one row of the specification, the load's m, which is out of reach with three recorded attempts, are open, each in `signoff/pending` with its figure and its reason (design failure notes, sections 8 and 9).
+The figures below come from the sign-off run `signoff run signoff/tickpulse.toml` of 2026-12-25 on commit 2ea5d83, in CI on a clean clone (spec section). Every row is taken on the project's own extraction of the drawn core (`make extract`), with the bias and the follower, which the specification leaves undrawn, on their schematics; signoff therefore labels the rows "schematic". Figures are at the trimmed code unless the row says otherwise, and each column is one locked corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, low resistance, high capacitance), ss_hot_rc (1.08 V, 85 C, high resistance and capacitance), ss_cold (1.08 V, -20 C, low resistance, high capacitance) and ff_cold (1.32 V, -20 C, low resistance and capacitance). A margin is the distance to the limit at the worst corner. Four rows of the project's own budgets and one row of the specification, the load's m, which is out of reach with three recorded attempts, are open, each in `signoff/pending` with its figure and its reason (design failure notes, sections 8 and 9). The same list holds the design plan's 30 mA supply budget at tt, missed by 0.14 mA, and the crossings' misses.
 
 | Row | Limit | tt | ss_hot | ss_hot_rc | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
