@@ -191,7 +191,10 @@ def compose(env, deck, probes=None):
              f".include {cells}",
              f".include {top}",
              f".include {ROOT / 'benches' / 'fixture.spice'}"]
-    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    # a deck's own includes of benches/ name files beside it, found from
+    # the run folder that ngspice works in
+    lines += [re.sub(r"^\.include\s+benches/", f".include {ROOT / 'benches'}/", line)
+              for line in body[1:] if line.strip().lower() != ".end"]
     lines.append(".end")
     path = env["dir"] / f"{pathlib.Path(deck).stem}_run.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -444,11 +447,8 @@ class Bench:
         return self.bias_node is not None and not 0.25 < self.level(self.bias_node) < 1.0
 
     def check_vbias(self):
-        if self.bias_node is None:
-            return
-        vbias = self.level(self.bias_node)
-        if not 0.25 < vbias < 1.0:
-            raise SimulationError(f"bias off in the operating point (vbias {vbias:.3f} V)")
+        if self.bias_dead():
+            raise SimulationError(f"bias off in the operating point (vbias {self.level(self.bias_node):.3f} V)")
 
     def node_levels(self):
         return {node: self.level(node) for node in self.settled_nodes}
