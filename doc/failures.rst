@@ -1227,8 +1227,11 @@ gain rises across the band (12.67 dB at 3.1 GHz to 14.54 dB at 4.9 GHz),
 while at ss_hot_rc it falls (11.33 to 9.63 dB, 0.87 dB).
 
 Attempt 2 (scratch copies of commit d674c89, not kept) works on the
-follower's current with a slope in temperature, as the review's finding 47
-asked for at ff_cold: a rppd resistor from vsfn to vss takes a third of the
+follower's current with a slope in temperature. Its budget is the review's
+finding 47: flatness of 0.9 dB at ff_cold needs about 0.65 times the
+follower's current there, and the sink had 0.39 V of VDS - VDS,sat at
+ff_cold and 0.107 V at ss_hot to give. The branch moved is the sink
+reference: a rppd resistor from vsfn to vss takes a third of the
 sink reference's current at 27 C, more when cold, and the reference leg
 grows to 72 units to put the current at 27 C back. It left flatness at
 ff_cold at 1.004 dB and put it at 0.92 dB at ss_hot_rc, with the follower
@@ -1366,8 +1369,8 @@ picked code 15 at tt and drew 30.71 mA. Rf at 457 ohm with the 1.0 pF
 coupling and 8.4 units drew 28.39 mA at tt but put flatness at 0.95 dB at
 ss_hot_rc.
 
-9.3 Operating point
--------------------
+9.3 Operating point and crossings
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -1406,8 +1409,24 @@ ss_hot_rc.
        one nodeset also let that code through, so the failure lay in the
        Newton path, not in the circuit. itl1 = 500, srcsteps = 50 or
        gminsteps = 50 did not mend it.
-     - Every bench deck puts 1 Tohm from each node to ground (``.options
+     - Every bench deck of the whole LNA puts 1 Tohm from each node to
+       ground (``.options
        rshunt=1e12``), a conductance on the matrix diagonal without noise.
        The 30 samples then all ran (12.89 to 13.24 dB), and the benches'
        figures at the five corners were unchanged to the printed digits,
        with fewer gmin retries.
+   * - At the crossings ff_hot_highr and tt_hot_low, M2's VDS - VDS,sat read
+       -15 and -4.6 mV (crossings record, section 2)
+     - With Rf at 415 ohm the trim picks codes 15 and 14 there (12 and 10
+       before), M1 draws more current through RL, and out_core falls to
+       0.44 and 0.47 V at 85 C and 1.08 V.
+     - Not mended: the cascode margin at hot misses at the locked corners
+       too. Listed in the pending list.
+   * - The gain bench at the crossing ss_cold_highr stopped on its own
+       settling check (core_p 0.59 mV over the last 0.1 us, against 0.5 mV)
+     - The step from code 8 to code 15 settles through the gate feed (rhigh
+       from vbias) with a time constant near 0.35 us at -20 C with wcs
+       resistors, longer than the 1.5 us hold allows for.
+     - Not mended: the trim code is static and the locked corners settle
+       within the holds. Listed in the pending list; a scratch run with
+       3 us holds read 13.08 dB after trim.
