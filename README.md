@@ -116,7 +116,7 @@ The files are laid out as below.
 | Path | Contents |
 |---|---|
 | cells/ | lna_core, lna_bias and lna_follower, one hand-written subcircuit a file, and lna_top with the off-core parts |
-| benches/ | ngspice testbenches, the fixture (bias tees, bond wires, mixer port), the bench driver and the model's block runs |
+| benches/ | ngspice testbenches, the fixture (bias tees, bond wires, mixer port), the whole LNA's op start (node shunts and nodesets), the bench driver and the model's block runs |
 | tickpulse/ | behavioural model, trim picker, flatness, S11 and stability readers, Touchstone writer, pulse correlator, tone and settling readers, ngspice session |
 | tests/ | pytest tests of the measurement code and the extraction script, and the planted faults |
 | layout/ | the layout script of lna_core (gdstk with the kit's PCells), its picture renderer, the extraction script with its configuration, and the LU.b and wide-metal spacing measurement |
